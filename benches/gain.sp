@@ -1,0 +1,42 @@
+* Closed-loop gain from the mean differential output at +-50 % full-scale DC input
+.include ../cells/channel.spice
+.include board.spice
+.include pins.spice
+
+* Each polarity settles 50 us and is averaged over 10 carrier periods, counted on the carrier itself.
+.param gain={gsel == 3 ? 3 : 1 + 0.5*gsel}
+.param period={fsel > 0.5 ? 1/580k : 1/150k}
+.param settle=75u
+.param flip={settle + 11.5*period}
+.param stop={flip + 51u + 11.5*period}
+
+vbat vbat 0 {vddh}
+vinp inp_src 0 pwl(0 1.575 {flip} 1.575 {flip + 1u} 1.075)
+vinn inn_src 0 pwl(0 1.075 {flip} 1.075 {flip + 1u} 1.575)
+ven en_src 0 pwl(0 0 1u 0 1.1u {vdd})
+vlevels levels 0 {0.66*vdd}
+vfirst first_mark 0 {settle}
+vsecond second_mark 0 {flip + 51u}
+vexpect expect 0 {gain}
+
+.options reltol=1e-3
+.tran 20n {stop} 0 50n
+
+.control
+run
+let middle = v(levels)[0]
+let first = v(first_mark)[0]
+let second = v(second_mark)[0]
+let out = v(spk_p) - v(spk_m)
+meas tran start_pos when v(xboard.xchip.tri)=$&middle rise=1 td=$&first
+meas tran stop_pos when v(xboard.xchip.tri)=$&middle rise=11 td=$&first
+meas tran start_neg when v(xboard.xchip.tri)=$&middle rise=1 td=$&second
+meas tran stop_neg when v(xboard.xchip.tri)=$&middle rise=11 td=$&second
+meas tran out_pos avg out from=$&start_pos to=$&stop_pos
+meas tran out_neg avg out from=$&start_neg to=$&stop_neg
+let measured = (out_pos - out_neg)/1.0
+let error_db = 20*log10(measured/v(expect)[0])
+echo "gain_vv = $&measured"
+echo "error_db = $&error_db"
+.endc
+.end

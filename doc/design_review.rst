@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading it against the specification and working
+concrete cases by hand. Later, a second reading of the plan added two cases (S1, S2). Each row below gives
+the case that failed, how bad it was, what changed, and the run that now covers it. A row whose covering
+run is still unmet stands in the pending list of the sign-off configuration with its figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - VDDH 4.8 V at the slow corner with 0.37 A in the coil. The junction drop puts the output a diode beyond
+       either rail during dead time, and no single static cascode gate voltage keeps Ncasc and Pcasc inside
+       3.3 V both with the output high and with it low.
+     - high
+     - Each half-bridge has its own VCN and VCP, coupled to its output by cap_cmim and restored between
+       edges to the divider's off level or the rail's on level. The vf bench measures the drop the
+       analysis rests on (1.11 V low side, 1.14 V high side at the slow corner, -40 C, which is more
+       than the 0.97 V the plan assumed).
+     - stress row (all phases); vf bench
+   * - R2
+     - Rising edge at full current. The cascode clamps the mid node X near VCN minus a threshold while the
+       output overshoots, so Ncasc alone holds the difference.
+     - high
+     - cap_cmim from the output to X and to Y (2 pF each) moves the mid nodes with the output during the edge.
+       The mid-node keepers of the first plan are gone.
+     - stress row
+   * - R3
+     - A 0.4 V battery dip ending at 4.8 V. Cascode levels decoupled to one rail lag the battery by half the
+       step for the length of the dip.
+     - high
+     - The divider's decoupling is split between VDDH and VSSH in the ratio of each tap. Each half-bridge
+       decouples VCN to VSSH and VCP to VDDH.
+     - divider bench (battery step); stress row, battery phase
+   * - R4
+     - EN falls at full scale. Drivers and bias stopping together leave the coil current in the body diodes
+       with the mid nodes unheld, and enable had no order.
+     - high
+     - Disable drops run first, so both outputs go low, and the bias stops about 20 us later. Enable holds
+       the outputs low until run rises about 20 us after the bias.
+     - bias_sequence bench; stress row, enable and disable phases
+   * - R5
+     - Power-down at 4.8 V. With VFL pulled to VDDH the follower holds the whole battery, and fights the
+       pull-up if its gate stays biased.
+     - high
+     - Cascoded follower, with its gate held at VFL in power-down.
+     - rail bench; powerdown row; stress row, enable phase
+   * - R6
+     - Psw off at 4.8 V. High-side NMOS on a substrate bulk see the whole battery from gate to bulk.
+     - high
+     - The high-side NMOS (latch, predriver, P-side restore switches) have their bulk on VFL or on their own
+       source, which needs an isolated p-well in layout.
+     - stress row (gate-bulk of every device); layout case S2
+   * - R7
+     - Gain row at the slow corner, VDDA 2.52 V, -40 C. On a carrier centred low, one comparator input pair
+       starves near the bottom of the carrier.
+     - high
+     - Carrier from 1.25 to 2.25 V, control voltage centred at 1.75 V, NMOS-input comparators.
+     - comparator bench at both carrier ends; gain row at the slow corner
+   * - R8
+     - PSRR at 217 Hz. Half the ripple is common mode at the outputs, and a side-to-side Rfb/Rin mismatch
+       turns part of it into differential output that the loop cannot reject.
+     - high
+     - Rin and Rfb built from one rppd unit on both sides, OTA CMRR at least 66 dB, and the model takes
+       all four resistors.
+     - psrr row (model, not built yet)
+   * - R9
+     - The kit qualifies 3.3 V only from L = 0.6 um (NMOS) and 0.5 um (PMOS).
+     - medium
+     - Every device that can see more than 2.5 V is drawn at those lengths or longer.
+     - netlists read at each change; stress row
+   * - R10
+     - Efficiency at 300 mW, slow corner, 85 C. The loss budget was short, and the stack widths gave too
+       much resistance.
+     - medium
+     - The stack bench showed 0.98 ohm (N stack) and 1.24 ohm (P stack) at the plan's widths at the slow
+       corner, 85 C and VDDH 3.6 V. The stacks were widened to 16 mm (N) and 40 mm (P) per device, which
+       gives 0.44 and 0.56 ohm.
+     - stack bench; efficiency row
+   * - R11
+     - CPU time. The first gain plan simulated thousands of carrier periods, and an unmerged finger array
+       slows every extracted run.
+     - medium
+     - Gain runs settle 50 us and average 10 carrier periods per polarity, 1 kHz runs settle 120 us, and
+       every transient sets its maximum step. Wall times are recorded per bench.
+     - CI wall time in the README
+   * - S1
+     - No figure shows that the class-D loop itself is stable. A loop toggling at half the carrier gives the
+       right mean output, so the gain row and the model comparison both pass.
+     - high
+     - A loop bench steps the input slightly and checks that every carrier period holds one pulse and that
+       the duty settles from period to period.
+     - listed as pending (loop stability bench not built yet)
+   * - S2
+     - The drawn half-bridge could be signed off without DRC and LVS, and an isolated NMOS outside Magic's
+       generators would be checked only on a netlist of the project's own.
+     - high
+     - The drawn half-bridge gets a configuration of kind analog that gates DRC, LVS and extraction, and
+       uses only devices that Magic generates and extracts.
+     - listed as pending (half-bridge layout not drawn yet)
