@@ -12,7 +12,6 @@ vinp inp_src 0 sin(1.325 {amplitude} 1k)
 vinn inn_src 0 sin(1.325 {-amplitude} 1k)
 ven en_src 0 pwl(0 0 1u 0 1.1u {vdd})
 
-.options reltol=1e-3
 .tran 20n 1.12m 120u 50n
 
 .control

@@ -19,7 +19,6 @@ vfirst first_mark 0 {settle}
 vsecond second_mark 0 {flip + 51u}
 vexpect expect 0 {gain}
 
-.options reltol=1e-3
 .tran 20n {stop} 0 50n
 
 .control

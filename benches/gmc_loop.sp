@@ -12,7 +12,7 @@ VO1 o1 0 1.40
 RIP o1 inp 100
 RIN o1 inn 100
 
-XGMC inp inn outp outn ib fsel vdda 0 gmc
+XGMC inp inn outp outn ib fsel vdda vdda 0 gmc
 
 * comparator inputs and wire
 CLP outp 0 50f

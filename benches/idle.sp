@@ -13,7 +13,6 @@ vinn inn_src 0 1.325
 ven en_src 0 pwl(0 0 1u 0 1.1u {vdd})
 vlevels levels 0 {0.66*vdd}
 
-.options reltol=1e-3
 .tran 20n {stop} 0 50n
 
 .control

@@ -22,9 +22,9 @@ VBN vbn 0 dc {vddh/2} ac 0.5 180
 RBP vbp outp 0.1
 RBN vbn outn 0.1
 
-XNET inp inn outp outn sp sn o1p o1n g1 g0 fsel vdda 0 network
+XNET inp inn outp outn sp sn o1p o1n g1 g0 fsel vdda vdda 0 network
 XOTA sp sn o1p o1n ibo vdda 0 ota
-XGMC o1p o1n o2p o2n ibg fsel vdda 0 gmc
+XGMC o1p o1n o2p o2n ibg fsel vdda vdda 0 gmc
 
 * comparator inputs and wire
 CFP o1p 0 100f

@@ -19,7 +19,7 @@ VBR vbr 0 {vddh/2}
 RBP vbr outp 0.1
 RBN vbr outn 0.1
 
-XNET inp inn outp outn sp sn o1p o1n g1 g0 fsel vdda 0 network
+XNET inp inn outp outn sp sn o1p o1n g1 g0 fsel vdda vdda 0 network
 XOTA sp sn ap an ib vdda 0 ota
 
 * probes between the OTA outputs and the integrator

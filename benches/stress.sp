@@ -12,6 +12,5 @@ vinp inp_src 0 pwl(0 1.325 30u 1.325 40u 1.825)
 vinn inn_src 0 pwl(0 1.325 30u 1.325 40u 0.825)
 ven en_src 0 pwl(0 0 5u 0 5.1u {vdd} 130u {vdd} 130.1u 0)
 
-.options reltol=1e-3
 .tran 10n 165u 0 50n
 .end

@@ -7,9 +7,9 @@ xdivider vcn_off vcp_off vddh vssh divider
 xrail ib_rail bon vfl vcn_on vcp_on vdda vssa vddh vssh rail
 
 * Loop filter
-xnetwork inp inn outp outn sp sn o1p o1n g1 g0 fsel vdda vssa network
+xnetwork inp inn outp outn sp sn o1p o1n g1 g0 fsel run vdda vssa network
 xota sp sn o1p o1n ib_ota vdda vssa ota
-xgmc o1p o1n o2p o2n ib_gmc fsel vdda vssa gmc
+xgmc o1p o1n o2p o2n ib_gmc fsel run vdda vssa gmc
 
 * Modulator
 xcarrier tri ib_car fsel vdda vssa carrier

@@ -1,5 +1,5 @@
 * Second integrator, rppd-degenerated gm-C with its own CMFB
-.subckt gmc inp inn outp outn ib fsel vdda vssa
+.subckt gmc inp inn outp outn ib fsel run vdda vssa
 
 * bias reference and mirrors
 XMB0 ib ib vssa vssa sg13_hv_nmos w=16u l=2u ng=2  ; 10 uA at 0.15 V overdrive
@@ -31,6 +31,12 @@ XFN outp fselb c2 vssa sg13_hv_nmos w=10u l=0.6u ng=1  ; 1 k, zero far above the
 XFP outp fsel c2 vdda sg13_hv_pmos w=20u l=0.5u ng=2
 XKN c2 fsel outn vssa sg13_hv_nmos w=2u l=0.6u ng=1  ; shorts the idle bank so it never floats
 XKP c2 fselb outn vdda sg13_hv_pmos w=4u l=0.5u ng=1
+
+* integrator reset while run is low
+XIRP runb run vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1
+XIRN runb run vssa vssa sg13_hv_nmos w=1u l=0.6u ng=1
+XRN outp runb outn vssa sg13_hv_nmos w=4u l=0.6u ng=1  ; clears C2 within 1 us
+XRP outp run outn vdda sg13_hv_pmos w=8u l=0.5u ng=1
 
 * common-mode reference
 XRT vdda vref vssa rppd w=1u l=648u  ; 167 k

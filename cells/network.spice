@@ -1,5 +1,5 @@
 * Input and feedback resistors, C1 bank and common-mode capacitors of the first integrator
-.subckt network inp inn outp outn sp sn o1p o1n g1 g0 fsel vdda vssa
+.subckt network inp inn outp outn sp sn o1p o1n g1 g0 fsel run vdda vssa
 
 * gain decode
 XIG1P g1b g1 vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1
@@ -131,6 +131,16 @@ XFNN sn fselb c1n vssa sg13_hv_nmos w=20u l=0.6u ng=2  ; 5 ns with the 47 pF ban
 XFNP sn fsel c1n vdda sg13_hv_pmos w=40u l=0.5u ng=4
 XKNN c1n fsel o1p vssa sg13_hv_nmos w=2u l=0.6u ng=1
 XKNP c1n fselb o1p vdda sg13_hv_pmos w=4u l=0.5u ng=1
+
+* integrator reset
+* C1 is shorted while run is low, so the OTA follows at its common mode and the loop starts
+* from zero when the bridge starts switching, with no wind-up from the held outputs.
+XIRP runb run vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1
+XIRN runb run vssa vssa sg13_hv_nmos w=1u l=0.6u ng=1
+XRPN sp runb o1n vssa sg13_hv_nmos w=4u l=0.6u ng=1  ; about 2 k, clears 64 pF within 1 us
+XRPP sp run o1n vdda sg13_hv_pmos w=8u l=0.5u ng=1
+XRNN sn runb o1p vssa sg13_hv_nmos w=4u l=0.6u ng=1
+XRNP sn run o1p vdda sg13_hv_pmos w=8u l=0.5u ng=1
 
 * common-mode capacitors
 XCMP sp vssa cap_cmim w=163u l=163u  ; 40 pF

@@ -74,7 +74,8 @@ XMj3 gp gp j2 j2 sg13_hv_pmos w=2u l=0.5u ng=1 $ ramp clamp
 XMfp m2 gp vcp_on vcp_on sg13_hv_pmos w=50u l=0.5u ng=5 $ follower at 10 uA idle
 XMpc2 q gc2 m2 m2 sg13_hv_pmos w=50u l=0.5u ng=5 $ cascode
 Xrc2 vcp_on gc2 vssh rppd w=0.5u l=1000u $ 520 k
-Xrpp vddh vcp_on vssh rppd w=0.5u l=423u $ 220 k, 10 uA idle current
+XMrpp vddh vfl rpp vddh sg13_hv_pmos w=4u l=0.5u ng=1 $ open in power-down, where VFL sits at VDDH, so vcp_on does not pull on the divider through the half-bridges
+Xrpp rpp vcp_on vssh rppd w=0.5u l=423u $ 220 k, 10 uA idle current
 Xcpo vddh vcp_on cap_cmim w=820u l=820u $ 1 nF, 70 pC edge within 70 mV
 
 * vcn_on = 0.83 VDDA

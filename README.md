@@ -1,0 +1,76 @@
+# awabridge
+
+awabridge is a filterless class-D speaker driver IP in IHP SG13G2. One bridge-tied channel drives an 8 ohm speaker straight from a 2.7 to 4.8 V battery (VDDH) and a 2.65 V analog supply (VDDA), aiming at 300 mW with 75 % efficiency. It uses only the 3.3 V sg13_hv devices, rppd resistors and cap_cmim capacitors. The battery is above every device's rating, so each output switch sits under a cascode whose gate follows an always-on divider. Everything is hand-written SPICE, simulated in ngspice against the kit's models.
+
+```
+ INP,INN -Rin-+-[OTA + C1]--+-[gm-C + C2]--+- comparator A - level shift - BBM predrivers - half-bridge A -- OUTP -+
+              |  1st integ. |  2nd integ.  +- comparator B - level shift - BBM predrivers - half-bridge B -- OUTN -+ 8 ohm
+              |             +- feedforward +        ^ triangle carrier (150 or 580 kHz)                            + coil
+              +----------------- Rfb from OUTP and OUTN -------------------------------------------------------------+
+ bias (IBIAS 10 uA, enable sequence) . always-on divider . floating rail VFL . cascode gate restore per half-bridge
+```
+
+## Results
+
+All figures are from the schematic (no block is drawn yet) and were made with `signoff sim` or `signoff run` on signoff/awabridge.toml. The row names are those of the sign-off configuration. A row that is not met stands in signoff/pending with its reason.
+
+| Row | Limit | Result | Run |
+|---|---|---|---|
+| sine_typical, 1 kHz gain error at half full scale | within 0.5 dB | not measured: the channel transient does not run yet | sine, typical |
+| gain, DC gain error at +-50 % full scale | within 0.5 dB | not measured, same cause | gain, 24 runs |
+| stress, largest device voltage at VDDH 4.8 V | 3.3 V | not measured, same cause | stress, 3 corners |
+| efficiency at 300 mW, slow, 85 C | at least 75 % | not measured, same cause | efficiency, slow |
+| idle power, 580 kHz | at most 10 mW | not measured, same cause | idle, typical |
+| powerdown_current, fast, 85 C | at most 5 uA | not measured, same cause | powerdown, fast |
+| ota_phase_margin | at least 60 deg | 88.7 deg worst of 4 runs at typical | ota_loop, typical |
+| gmc_phase_margin | at least 60 deg | 74.3 deg worst of 2 runs at typical | gmc_loop, typical |
+| carrier_startup | at most 50 us | 3.5 to 15 us over the three corners | carrier, all corners |
+| model_dc, psrr, thdn, max_power | | not built (no loop model yet) | |
+
+Block figures measured on the way (schematic):
+
+| Figure | Result | Run |
+|---|---|---|
+| Stack resistance at 0.37 A, VDDH 3.6 V, slow, 85 C | N stack 0.44 ohm, P stack 0.56 ohm | stack, slow, temp 85 |
+| Junction drop of the stacks at 0.37 A, slow, -40 C | 1.11 V below VSSH, 1.14 V above VDDH | vf, slow |
+| Half-bridge output edges into the speaker, typical | 1.5 ns rise, 1.6 ns fall | halfbridge, typical |
+| OTA open-loop gain, CMRR at 217 Hz | 87 dB, 110 dB | ota_ac, typical |
+| Carrier frequency, fsel 0 and 1 | 152.5 kHz and 567 kHz (typical), -16 % at slow, +22 % at fast | carrier |
+| Comparator delay, A-to-B match | 15.6 ns, 2.9 ns (limit 1 ns missed) | comparator, typical |
+
+## Setting up and running
+
+The machine needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT` (with its OSDI models), Python 3 and the `signoff` command. signoff is the project's sign-off tool: only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list.
+
+Two commands do all set-up on a fresh machine:
+
+```
+make channel   # installs the Python packages, runs the channel at typical and plots its output to build/channel/sine_typical.png
+make test      # installs the Python packages and runs the tests of the measurement code
+```
+
+`make signoff` runs the whole sign-off configuration, and `make bench BENCH=ota_loop CORNER=slow` runs one bench at one corner. CI (.ci/run) runs the tests, then `signoff run` on every configuration under signoff/, then prints signoff/pending.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| cells/ | one SPICE subcircuit per block, and channel.spice, the die netlist that joins them |
+| benches/ | ngspice decks, the board and package model (board.spice) and the shared pin sources (pins.spice) |
+| awabridge/ | Python measurement code: the stress measurement, the raw-file reader, the plot |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | tests of the measurement code, self-made cases in tests/cases and planted faults in tests/faults |
+| doc/ | design review table and notes on each design failure |
+
+## Bench wall times
+
+Measured on one core of the development machine while designing.
+
+| Bench | Wall time per run |
+|---|---|
+| ota_loop (AC) | under 10 s |
+| gmc_loop (AC) | under 10 s |
+| halfbridge, 30 us of switching | 20 s |
+| stack, vf | under 10 s |
+| rail | 3 to 3.5 min |
+| channel decks | not known: the channel transient stops during enable |
