@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/awabridge.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup channel test signoff bench crossings clean
+.PHONY: all setup channel sine test signoff bench clean
 
 all: channel
 
@@ -13,10 +13,15 @@ setup:
 	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is missing"; exit 1; }
 	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "PDK_ROOT does not hold ihp-sg13g2"; exit 1; }
 
-# Whole channel at the typical corner, with a plot of its output
+# Whole channel at the typical corner through enable and ten carrier periods, with a plot of its output
 channel: setup
-	$(SIGNOFF) sim $(CONFIG) sine --corner typical -j 1 --out build/channel
-	$(PYTHON) -m awabridge.plot build/channel/spec/sine/typical/sine.txt build/channel/sine_typical.png
+	$(SIGNOFF) sim $(CONFIG) period --corner typical -j 1 --out build/channel
+	$(PYTHON) -m awabridge.plot build/channel/spec/period/typical/channel.txt build/channel/channel_typical.png --title "awabridge through enable, typical corner (schematic)"
+
+# The 1 kHz sine run at typical, about five hours of CPU at present
+sine: setup
+	$(SIGNOFF) sim $(CONFIG) sine --corner typical -j 1 --out build/sine
+	$(PYTHON) -m awabridge.plot build/sine/spec/sine/typical/sine.txt build/sine/sine_typical.png
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -1,4 +1,9 @@
 * Analog supply, logic pins, bias current and the board, shared by the channel decks
+
+* The kit's MOS models are compiled Verilog-A and get no gmin from ngspice, so nodes held only by
+* off devices make the operating point singular. A shunt on every node stands in for that gmin.
+.option rshunt=1e11
+
 vana vana 0 {vdd}
 vfsel fsel_src 0 {fsel*vdd}
 vg1 g1_src 0 {floor(gsel/2)*vdd}

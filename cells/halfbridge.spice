@@ -65,6 +65,13 @@ xlt_p2 ln lp vddh vddh sg13_hv_pmos w=1u l=2u
 xlt_n1 lp ln vfl vfl sg13_hv_nmos w=1u l=1u
 xlt_n2 ln lp vfl vfl sg13_hv_nmos w=1u l=1u
 
+* Latch power-up state
+* In power-down VFL sits at VDDH and the latch has no supply. The capacitor drags ln down with VFL
+* at enable, so the latch comes up with lp high and Psw off while the N side holds the output low.
+* Left symmetric, the latch came up either way and pg could follow VFL down into a shoot-through.
+* No capacitor goes on lp, because the weak latch PMOS pulls lp up at every P turn-off.
+xlt_cn ln vfl cap_cmim w=10u l=10u   $ 150 fF, several times the natural load of ln
+
 * P predriver between VDDH and VFL
 xh1_n h1 lp vfl vfl sg13_hv_nmos w=2u l=0.6u          $ taper by about 4
 xh1_p h1 lp vddh vddh sg13_hv_pmos w=5u l=0.5u

@@ -16,15 +16,15 @@ All figures are from the schematic (no block is drawn yet) and were made with `s
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| sine_typical, 1 kHz gain error at half full scale | within 0.5 dB | not measured: the channel transient does not run yet | sine, typical |
+| sine_typical, 1 kHz gain error at half full scale | within 0.5 dB | not measured: the run needs 4 to 6 h of CPU (below) | sine, typical |
 | gain, DC gain error at +-50 % full scale | within 0.5 dB | not measured, same cause | gain, 24 runs |
 | stress, largest device voltage at VDDH 4.8 V | 3.3 V | not measured, same cause | stress, 3 corners |
 | efficiency at 300 mW, slow, 85 C | at least 75 % | not measured, same cause | efficiency, slow |
 | idle power, 580 kHz | at most 10 mW | not measured, same cause | idle, typical |
-| powerdown_current, fast, 85 C | at most 5 uA | not measured, same cause | powerdown, fast |
-| ota_phase_margin | at least 60 deg | 88.7 deg worst of 4 runs at typical | ota_loop, typical |
-| gmc_phase_margin | at least 60 deg | 74.3 deg worst of 2 runs at typical | gmc_loop, typical |
-| carrier_startup | at most 50 us | 3.5 to 15 us over the three corners | carrier, all corners |
+| powerdown_current, fast, 85 C | at most 5 uA | 3.30 uA | powerdown, fast |
+| ota_phase_margin | at least 60 deg | 88.7 deg, worst of 12 runs (3 corners, fsel 0 and 1, gsel 0 and 3) | ota_loop, all corners |
+| gmc_phase_margin | at least 60 deg | 72.0 deg, worst of 6 runs (fast, fsel 1) | gmc_loop, all corners |
+| carrier_startup | at most 50 us | 15.0 us, worst of 6 runs (slow, fsel 0) | carrier, all corners |
 | model_dc, psrr, thdn, max_power | | not built (no loop model yet) | |
 
 Block figures measured on the way (schematic):
@@ -35,7 +35,7 @@ Block figures measured on the way (schematic):
 | Junction drop of the stacks at 0.37 A, slow, -40 C | 1.11 V below VSSH, 1.14 V above VDDH | vf, slow |
 | Half-bridge output edges into the speaker, typical | 1.5 ns rise, 1.6 ns fall | halfbridge, typical |
 | OTA open-loop gain, CMRR at 217 Hz | 87 dB, 110 dB | ota_ac, typical |
-| Carrier frequency, fsel 0 and 1 | 152.5 kHz and 567 kHz (typical), -16 % at slow, +22 % at fast | carrier |
+| Carrier frequency, fsel 0 and 1 | 152.5 and 567 kHz (typical), 126.6 and 472.8 kHz (slow), 185.9 and 688.6 kHz (fast) | carrier, all corners |
 | Comparator delay, A-to-B match | 15.6 ns, 2.9 ns (limit 1 ns missed) | comparator, typical |
 
 ## Setting up and running
@@ -45,11 +45,11 @@ The machine needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT` (with its OSD
 Two commands do all set-up on a fresh machine:
 
 ```
-make channel   # installs the Python packages, runs the channel at typical and plots its output to build/channel/sine_typical.png
+make channel   # installs the Python packages, runs the channel at typical through enable and ten carrier periods, and plots its output to build/channel/channel_typical.png
 make test      # installs the Python packages and runs the tests of the measurement code
 ```
 
-`make signoff` runs the whole sign-off configuration, and `make bench BENCH=ota_loop CORNER=slow` runs one bench at one corner. CI (.ci/run) runs the tests, then `signoff run` on every configuration under signoff/, then prints signoff/pending.
+`make sine` runs the 1 kHz sine deck (several hours at present), `make signoff` runs the whole sign-off configuration, and `make bench BENCH=ota_loop CORNER=slow` runs one bench at one corner. CI (.ci/run) runs the tests, then `signoff run` on every configuration under signoff/, then prints signoff/pending.
 
 ## Layout of the project
 
@@ -68,9 +68,9 @@ Measured on one core of the development machine while designing.
 
 | Bench | Wall time per run |
 |---|---|
-| ota_loop (AC) | under 10 s |
-| gmc_loop (AC) | under 10 s |
+| ota_loop, gmc_loop and carrier, all 24 runs on 3 cores | 1 min 51 s in all |
 | halfbridge, 30 us of switching | 20 s |
 | stack, vf | under 10 s |
 | rail | 3 to 3.5 min |
-| channel decks | not known: the channel transient stops during enable |
+| powerdown, 60 us in power-down | about 7 min |
+| channel decks while switching | 11 to 26 s of CPU per simulated microsecond, so the 1.12 ms sine deck needs 4 to 6 h |

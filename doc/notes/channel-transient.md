@@ -1,14 +1,25 @@
-# Channel transient stops during enable
+# Channel transient through enable
 
-Every channel deck at typical stops with "Timestep too small" about 40 ns into the EN edge, when EN crosses about 1.2 V at the die (reltol 1e-3), or fails its transient operating point (reltol 1e-4). The node that ngspice names is the bench side of the IBIAS pin, which looks like the first free node of the matrix rather than the cause.
+The first channel decks at typical stopped with "Timestep too small" about 40 ns into the EN edge (reltol 1e-3), or failed their transient operating point (reltol 1e-4). The node that ngspice names, the bench side of the IBIAS pin, is only the first free node of the matrix. With ngdebug set the solution is NaN everywhere by then, so the name says nothing about the cause.
 
-What has been ruled out or seen, each in a shortened copy of the channel deck:
-- Without the two half-bridges the run passes, and so does one half-bridge alone. Two half-bridges held in power-down still fail.
-- The package model is not the cause: the run also fails with every pin replaced by a 20 mohm resistor.
-- Replacing the bias block's outputs by ideal sources still fails at the same instant.
-- 10 Meg resistors from every high-side node of the half-bridges to VFL made one run pass, which points at high-side nodes that have no defined level while VFL sits at VDDH in power-down.
-- A half-bridge with the full package and ideal rails switches cleanly at 0.5 s per simulated microsecond (reltol 1e-3).
+Two design faults sat under it, and both are fixed:
+- The DC operating point never converged, because the kit's compiled MOS models get no gmin and many power-down nodes are held by leakage only. The transient then started from a state that was not settled (see the note on the channel operating point).
+- Once past the EN edge, the high-side latch of both half-bridges came up in the wrong state while VFL came down, and Psw turned on against Nsw. The battery current reached 1.35 A and the run stopped at 5.3 us (see the note on the half-bridge latch power-up).
 
-An older set of cells ran 40 us through enable at reltol 1e-4, but at about 16 s per simulated microsecond, so a 1.12 ms sine run would take about five hours. The channel has about 450 MOS devices and 4,700 circuit equations, and matrix load takes two thirds of the time.
+With both fixes the channel runs through enable, run rises at 23.3 us, and both outputs switch in phase at the carrier with zero input. The longest run so far (reltol 1e-4, 1 kHz sine of 0.25 V from 40 us) switched for 49 us and stopped at 72.2 us.
 
-The cause is not fixed yet. Every channel row stays pending until it is.
+## Remaining failure at logic edges
+
+Runs still stop at single fast edges: the EN input buffer (1.04 us), the carrier's threshold comparator (8.6 us), the two PWM comparators deciding together just before run rises (23.2 us) or an edge during switching (72.2 us). Whether a run stops depends on its step history more than on the circuit. The same deck passed or failed after a change of maximum step, of solver (KLU against Sparse), of pivoting or of the stop points in the control script. A run that failed at the comparator decision failed at the same instant with trap integration and with more iterations per point. It passed with KLU, yet another KLU run failed there. Every attempt after the first rejected one fails again, down to a step of 6e-20 s, with NaN in the solution. This points at the simulator rather than the circuit. Our reading is that the compiled models apply no voltage limiting, so one Newton iteration that overshoots can return NaN, and the retries start from that iterate.
+
+## Speed
+
+| Phase (typical, reltol 1e-4, Sparse) | Maximum step | CPU per simulated us |
+|---|---|---|
+| Power-down and enable, before run | 50 ns | 5.1 s |
+| Switching at 150 kHz, zero input | 20 ns | 15 to 20 s |
+| Switching at 150 kHz, 1 kHz sine of 0.25 V | 50 ns | 11 to 26 s |
+
+At reltol 1e-3 the enable phase costs about 3.9 s per us and switching about 8 s per us (10 ns maximum step), but no run at that setting has yet lasted more than 5 us of switching.
+
+Before run rises, an accepted point costs about 10 Newton iterations and 30 % of all points are rejected. Matrix load (device evaluation) takes three quarters of the CPU time. The cost sits at the edges. With KLU one in-phase edge of both outputs took about 1,400 time points: 750 in the 50 ns before the output moves (comparator, input logic, break-before-make sense and predrivers) and 460 in the 80 ns after it, while VDDH, VSSH and the outputs ring at about 250 MHz with 50 mV peak to peak on the package inductance. Between edges the run takes about 100 points per us. At these rates the 1.12 ms sine deck needs several hours, so it does not yet fit the 120-minute CI run.
