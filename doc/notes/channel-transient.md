@@ -6,7 +6,7 @@ Two design faults sat under it, and both are fixed:
 - The DC operating point never converged, because the kit's compiled MOS models get no gmin and many power-down nodes are held by leakage only. The transient then started from a state that was not settled (see the note on the channel operating point).
 - Once past the EN edge, the high-side latch of both half-bridges came up in the wrong state while VFL came down, and Psw turned on against Nsw. The battery current reached 1.35 A and the run stopped at 5.3 us (see the note on the half-bridge latch power-up).
 
-With both fixes the channel runs through enable, run rises at 23.3 us, and both outputs switch in phase at the carrier with zero input. The longest run so far (reltol 1e-4, 1 kHz sine of 0.25 V from 40 us) switched for 49 us and stopped at 72.2 us.
+With both fixes the channel runs through enable, run rises at 23.3 us, and both outputs switch in phase at the carrier with zero input. The longest run so far (reltol 1e-4, 20 ns maximum step, 1 kHz sine of 0.25 V from 40 us) switched for 67 us without a fault and was then stopped at 90 us. A similar run with a 50 ns maximum step stopped at 72.2 us.
 
 ## Remaining failure at logic edges
 
