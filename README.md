@@ -21,7 +21,7 @@ All figures are from the schematic (no block is drawn yet) and were made with `s
 | stress, largest device voltage at VDDH 4.8 V | 3.3 V | not measured, same cause | stress, 3 corners |
 | efficiency at 300 mW, slow, 85 C | at least 75 % | not measured, same cause | efficiency, slow |
 | idle power, 580 kHz | at most 10 mW | not measured, same cause | idle, typical |
-| powerdown_current, fast, 85 C | at most 5 uA | 3.30 uA | powerdown, fast |
+| powerdown_current, fast, 85 C | at most 5 uA | 3.30 uA | powerdown, fast (run with rshunt 1e12; the committed 1e11 adds about 50 nA) |
 | ota_phase_margin | at least 60 deg | 88.7 deg, worst of 12 runs (3 corners, fsel 0 and 1, gsel 0 and 3) | ota_loop, all corners |
 | gmc_phase_margin | at least 60 deg | 72.0 deg, worst of 6 runs (fast, fsel 1) | gmc_loop, all corners |
 | carrier_startup | at most 50 us | 15.0 us, worst of 6 runs (slow, fsel 0) | carrier, all corners |
@@ -37,6 +37,10 @@ Block figures measured on the way (schematic):
 | OTA open-loop gain, CMRR at 217 Hz | 87 dB, 110 dB | ota_ac, typical |
 | Carrier frequency, fsel 0 and 1 | 152.5 and 567 kHz (typical), 126.6 and 472.8 kHz (slow), 185.9 and 688.6 kHz (fast) | carrier, all corners |
 | Comparator delay, A-to-B match | 15.6 ns, 2.9 ns (limit 1 ns missed) | comparator, typical |
+
+## Where the channel stands
+
+The channel runs through enable and switches with the loop closed at the typical corner, but two things keep its rows open. A run can still stop at a single fast logic edge (the EN buffer, a comparator decision, the Schmitt trigger that raises run) with ngspice reporting a time step of 6e-20 s, and whether it does depends on the run's step history. The longest run so far switched for 67 us after run rose. The channel also simulates slowly, at 11 to 26 s of CPU per microsecond while switching, so the 1.12 ms sine and efficiency decks do not fit a CI run. The notes in doc/notes give the details, and the channel rows stand in signoff/pending.
 
 ## Setting up and running
 
@@ -73,4 +77,5 @@ Measured on one core of the development machine while designing.
 | stack, vf | under 10 s |
 | rail | 3 to 3.5 min |
 | powerdown, 60 us in power-down | about 7 min |
+| channel decks before run rises | about 5 s of CPU per simulated microsecond |
 | channel decks while switching | 11 to 26 s of CPU per simulated microsecond, so the 1.12 ms sine deck needs 4 to 6 h |
