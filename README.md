@@ -16,7 +16,7 @@ All figures are from the schematic (no block is drawn yet) and were made with `s
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| sine_typical, 1 kHz gain error at half full scale | within 0.5 dB | not measured: the run needs 4 to 6 h of CPU (below) | sine, typical |
+| sine_typical, 1 kHz gain error at half full scale | within 0.5 dB | not measured: the CI run stopped at a logic edge at 66 us, and a whole run needs 4 to 6 h of CPU (below) | sine, typical |
 | gain, DC gain error at +-50 % full scale | within 0.5 dB | not measured, same cause | gain, 24 runs |
 | stress, largest device voltage at VDDH 4.8 V | 3.3 V | not measured, same cause | stress, 3 corners |
 | efficiency at 300 mW, slow, 85 C | at least 75 % | not measured, same cause | efficiency, slow |
@@ -53,7 +53,7 @@ make channel   # installs the Python packages, runs the channel at typical throu
 make test      # installs the Python packages and runs the tests of the measurement code
 ```
 
-`make sine` runs the 1 kHz sine deck (several hours at present), `make signoff` runs the whole sign-off configuration, and `make bench BENCH=ota_loop CORNER=slow` runs one bench at one corner. CI (.ci/run) runs the tests, then `signoff run` on every configuration under signoff/, then prints signoff/pending.
+`make sine` runs the 1 kHz sine deck (several hours at present), `make signoff` runs the whole sign-off configuration, and `make bench BENCH=ota_loop CORNER=slow` runs one bench at one corner. CI (.ci/run) runs the tests, then `signoff run` on every configuration under signoff/, then prints signoff/pending. On a fresh clone with an empty HOME it took 38 min on 8 cores and ended SIGNOFF OPEN.
 
 ## Layout of the project
 
