@@ -33,7 +33,7 @@ Block figures measured on the way (schematic):
 |---|---|---|
 | Stack resistance at 0.37 A, VDDH 3.6 V, slow, 85 C | N stack 0.44 ohm, P stack 0.56 ohm | stack, slow, temp 85 |
 | Junction drop of the stacks at 0.37 A, slow, -40 C | 1.11 V below VSSH, 1.14 V above VDDH | vf, slow |
-| Half-bridge output edges into the speaker, typical | 1.5 ns rise, 1.6 ns fall | halfbridge, typical |
+| Half-bridge output edges into the speaker, typical | 1.5 ns rise, 1.6 ns fall (run before the latch start-up capacitor was added) | halfbridge, typical |
 | OTA open-loop gain, CMRR at 217 Hz | 87 dB, 110 dB | ota_ac, typical |
 | Carrier frequency, fsel 0 and 1 | 152.5 and 567 kHz (typical), 126.6 and 472.8 kHz (slow), 185.9 and 688.6 kHz (fast) | carrier, all corners |
 | Comparator delay, A-to-B match | 15.6 ns, 2.9 ns (limit 1 ns missed) | comparator, typical |
@@ -73,7 +73,7 @@ Measured on one core of the development machine while designing.
 | Bench | Wall time per run |
 |---|---|
 | ota_loop, gmc_loop and carrier, all 24 runs on 3 cores | 1 min 51 s in all |
-| halfbridge, 30 us of switching | 20 s |
+| halfbridge, 30 us of switching at a 0.5 ns maximum step | 82 s |
 | stack, vf | under 10 s |
 | rail | 3 to 3.5 min |
 | powerdown, 60 us in power-down | about 7 min |
