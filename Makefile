@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/awabridge.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup channel sine test signoff bench clean
+.PHONY: all setup psp channel sine channel-runs record test signoff bench clean
 
 all: channel
 
@@ -13,17 +13,40 @@ setup:
 	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is missing"; exit 1; }
 	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "PDK_ROOT does not hold ihp-sg13g2"; exit 1; }
 
+# PSP 103 with Newton limiting, built from the kit's own Verilog-A source for the stand-in channel runs
+PSP_SOURCE = $(PDK_ROOT)/ihp-sg13g2/libs.tech/verilog-a/psp103
+psp: build/osdi/psp103.osdi
+build/osdi/psp103.osdi: models/psp103_limit.patch
+	@command -v openvaf >/dev/null || { echo "openvaf is missing"; exit 1; }
+	rm -rf build/psp103
+	mkdir -p build/osdi
+	cp -r $(PSP_SOURCE) build/psp103
+	patch -p1 -s -d build/psp103 < models/psp103_limit.patch
+	openvaf -D__NGSPICE__ -o $@ build/psp103/psp103.va
+
+# Channel runs go to the stand-in: the sign-off deck at its corner on the limited PSP build
+STANDIN = $(PYTHON) -m awabridge.standin
+
 # Whole channel at the typical corner through enable and ten carrier periods, with a plot of its output
-channel: setup
-	$(SIGNOFF) sim $(CONFIG) period --corner typical -j 1 --out build/channel
-	$(PYTHON) -m awabridge.plot build/channel/spec/period/typical/channel.txt build/channel/channel_typical.png --title "awabridge through enable, typical corner (schematic)"
+channel: setup psp
+	$(STANDIN) period --corner typical --out build/channel
+	$(PYTHON) -m awabridge.plot build/channel/channel.txt build/channel/channel_typical.png --title "awabridge through enable, typical corner (schematic)"
 
-# The 1 kHz sine run at typical, about five hours of CPU at present
-sine: setup
-	$(SIGNOFF) sim $(CONFIG) sine --corner typical -j 1 --out build/sine
-	$(PYTHON) -m awabridge.plot build/sine/spec/sine/typical/sine.txt build/sine/sine_typical.png
+# The 1 kHz sine run at typical, about three hours of CPU
+sine: setup psp
+	$(STANDIN) sine --corner typical --out build/standin/sine/typical
+	$(PYTHON) -m awabridge.plot build/standin/sine/typical/sine.txt build/standin/sine/typical/sine_typical.png
 
-test: setup
+# Every channel run of benches/channel_runs.txt, then the table of results in doc/channel-runs.md.
+# A failed run is recorded as failed, so the table is written whatever the runs return.
+channel-runs: setup psp
+	-grep -v '^#' benches/channel_runs.txt | xargs -P $(JOBS) -L 1 $(STANDIN)
+	$(MAKE) record
+
+record:
+	$(PYTHON) -m awabridge.record build/standin doc/channel-runs.md
+
+test: setup psp
 	$(PYTHON) -m pytest -q tests
 
 signoff: setup
@@ -37,3 +60,16 @@ bench:
 
 clean:
 	rm -rf build
+
+# One sg13_hv_nmos in an isolated p-well: Magic draws it from layout/isolated_nmos.tcl, then signoff extracts and matches it
+ISOLATED = build/isolated_nmos
+MAGIC_RC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+.PHONY: isolated-nmos
+isolated-nmos:
+	@command -v magic >/dev/null || { echo "magic is missing"; exit 1; }
+	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is missing"; exit 1; }
+	rm -rf $(ISOLATED)
+	mkdir -p $(ISOLATED)
+	cd $(ISOLATED) && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/layout/isolated_nmos.tcl < /dev/null > magic.log 2>&1
+	@test -s $(ISOLATED)/isolated_nmos.gds || { echo "Magic wrote no GDS; see $(ISOLATED)/magic.log"; exit 1; }
+	$(SIGNOFF) extract tests/cases/isolated_nmos/isolated_nmos.toml isolated_nmos -j 1 --out $(ISOLATED)/signoff --to $(ISOLATED)/extracted

@@ -3,6 +3,12 @@
 .include board.spice
 .include pins.spice
 
+* Channel transients run at reltol 1e-3 with KLU and a 10 ns step; the mean output moves 0.2 % against reltol 1e-4.
+.option reltol=1e-3 klu
+
+* Only what the measurement reads is kept: every node of the channel costs about 30 MB per simulated us.
+.save v(spk_p) v(spk_m) v(xboard.xchip.tri) v(levels) v(first_mark) v(second_mark) v(expect)
+
 * Each polarity settles 50 us and is averaged over 10 carrier periods, counted on the carrier itself.
 .param gain={gsel == 3 ? 3 : 1 + 0.5*gsel}
 .param period={fsel > 0.5 ? 1/580k : 1/150k}
@@ -19,10 +25,12 @@ vfirst first_mark 0 {settle}
 vsecond second_mark 0 {flip + 51u}
 vexpect expect 0 {gain}
 
-.tran 20n {stop} 0 50n
+.tran 10n {stop} 0 10n
 
 .control
 run
+let sim_us = 1e6*time[length(time) - 1]
+echo "sim_us = $&sim_us"
 let middle = v(levels)[0]
 let first = v(first_mark)[0]
 let second = v(second_mark)[0]

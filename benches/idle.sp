@@ -3,6 +3,12 @@
 .include board.spice
 .include pins.spice
 
+* Channel transients run at reltol 1e-3 with KLU and a 10 ns step; the mean output moves 0.2 % against reltol 1e-4.
+.option reltol=1e-3 klu
+
+* Only what the measurement reads is kept: every node of the channel costs about 30 MB per simulated us.
+.save v(xboard.xchip.tri) v(levels) v(vbat) i(vbat) v(vana) i(vana)
+
 .param period={fsel > 0.5 ? 1/580k : 1/150k}
 .param settle=60u
 .param stop={settle + 46*period}
@@ -13,10 +19,12 @@ vinn inn_src 0 1.325
 ven en_src 0 pwl(0 0 1u 0 1.1u {vdd})
 vlevels levels 0 {0.66*vdd}
 
-.tran 20n {stop} 0 50n
+.tran 10n {stop} 0 10n
 
 .control
 run
+let sim_us = 1e6*time[length(time) - 1]
+echo "sim_us = $&sim_us"
 let middle = v(levels)[0]
 let supply = -(v(vbat)*i(vbat) + v(vana)*i(vana))
 meas tran start when v(xboard.xchip.tri)=$&middle rise=1 td=60u

@@ -3,6 +3,12 @@
 .include board.spice
 .include pins.spice
 
+* Channel transients run at reltol 1e-3 with KLU and a 10 ns step; the mean output moves 0.2 % against reltol 1e-4.
+.option reltol=1e-3 klu
+
+* Only what the measurement reads is kept: every node of the channel costs about 30 MB per simulated us.
+.save v(spk_p) v(spk_m) v(xboard.xchip.tri) v(levels)
+
 * The run is timed from the analysis time that ngspice prints at its end, and window_us gives
 * the length of the nine whole carrier periods that follow the 30 us enable sequence.
 .param period={fsel > 0.5 ? 1/580k : 1/150k}
@@ -14,10 +20,12 @@ vinn inn_src 0 1.2
 ven en_src 0 pwl(0 0 1u 0 1.1u {vdd})
 vlevels levels 0 {0.66*vdd}
 
-.tran 20n {stop} 0 50n
+.tran 10n {stop} 0 10n
 
 .control
 run
+let sim_us = 1e6*time[length(time) - 1]
+echo "sim_us = $&sim_us"
 rusage all
 let middle = v(levels)[0]
 meas tran first when v(xboard.xchip.tri)=$&middle rise=1 td=30u

@@ -3,6 +3,12 @@
 .include board.spice
 .include pins.spice
 
+* Channel transients run at reltol 1e-3 with KLU and a 10 ns step; the mean output moves 0.2 % against reltol 1e-4.
+.option reltol=1e-3 klu
+
+* Only what the measurement reads is kept: every node of the channel costs about 30 MB per simulated us.
+.save v(spk_p) v(spk_m) v(expect)
+
 .param gain={gsel == 3 ? 3 : 1 + 0.5*gsel}
 .param amplitude=0.25
 
@@ -12,10 +18,12 @@ vinn inn_src 0 sin(1.325 {-amplitude} 1k)
 ven en_src 0 pwl(0 0 1u 0 1.1u {vdd})
 vexpect expect 0 {2*amplitude*gain}
 
-.tran 20n 1.12m 120u 50n
+.tran 10n 1.12m 120u 10n
 
 .control
 run
+let sim_us = 1e6*time[length(time) - 1]
+echo "sim_us = $&sim_us"
 linearize v(spk_p) v(spk_m) v(expect)
 let out = v(spk_p) - v(spk_m)
 let phase = 2*pi*1e3*time

@@ -137,11 +137,13 @@ XK5 ko kd vdda vdda sg13_hv_pmos w=4u l=1u ng=1
 XK6 k2 ko vdda vdda sg13_hv_pmos w=8u l=0.5u ng=1   $ twice the load, 12 uA at balance
 XK7 k2 ib vssa vssa sg13_hv_nmos w=6u l=2u ng=1     $ 12 uA sink
 XK8 ko rdy vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1
-XK9 k2 rdyn vssa vssa sg13_hv_nmos w=0.5u l=0.6u ng=1
+XK9 k2 rdy vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1    $ minimum, only holds k2 against leakage
 XK10 kb k2 vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1
 XK11 kb k2 vssa vssa sg13_hv_nmos w=1u l=0.6u ng=1
 
 * set-reset latch, q high while charging
+* Without ib, XK9 holds kb low and the latch powers down set. With both inputs released
+* it could rest metastable, with every gate at mid-rail drawing crowbar current.
 XQ1 q kb vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1
 XQ2 q qb vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1
 XQ3 q kb q1 vssa sg13_hv_nmos w=2u l=0.6u ng=1

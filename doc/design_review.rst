@@ -105,3 +105,86 @@ run is still unmet stands in the pending list of the sign-off configuration with
      - The drawn half-bridge gets a configuration of kind analog that gates DRC, LVS and extraction, and
        uses only devices that Magic generates and extracts.
      - listed as pending (half-bridge layout not drawn yet)
+
+Review of the first landing
+---------------------------
+
+The landed channel was read against the specification, and the half-bridge, divider and power-down decks
+were run again one corner at a time with every device's terminal pairs checked. The rows below are what that
+reading showed. A row whose fix is not built yet names the pending row that holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Half-bridge at VDDH 4.8 V, 0.23 A peak, every corner. Each cascode gate is decoupled with 40 pF, which is
+       less than the cascode's own gate-drain capacitance while it is on, so the gate follows most of the output
+       step. On the falling edge vcp falls to -0.2 V and Psw holds 4.8 to 5.0 V. On the rising edge the output
+       overshoots to 6.0 to 6.4 V and Nsw holds 3.6 to 4.0 V.
+     - high
+     - Planned: each cascode gate is held by an active clamp around the level of its state, the output slope is
+       limited by cross capacitors from the predriver outputs to the switch drains, and the mid nodes are bounded.
+       The changed stage is reviewed before it is built.
+     - pending (stress row, half-bridge bench at 4.8 V every corner)
+   * - F2
+     - Power-down above VDDH 3.3 V. VFL sits at VDDH while the level shifter's pull-downs hold ls4 at 0 V, so the
+       latch cascode holds the whole battery (4.8 V gate-drain). The P-sense branch does the same.
+     - high
+     - Planned: both level-shifter pull-downs and the P-sense branch are gated by bon, and their nodes are parked
+       at VDDH while bon is low.
+     - pending (stress row, enable phase; power-down deck)
+   * - F3
+     - VDDH 4.8 V with the N stack on. The restore switch to vcn_off has its gate at VDDA only, below its own
+       source, so it passes 15 to 55 uA into a divider that carries 1.5 uA, and the divider taps sit where the
+       leakage puts them.
+     - high
+     - Planned: each restore switch is driven from a level of its own source's domain, or the clamps of F1 set the
+       levels. The divider bench is loaded with both real half-bridges.
+     - pending (divider bench with real loads, taps within 50 mV)
+   * - F4
+     - Eight NMOS of each half-bridge have their bulk on VFL or vcp. Magic has not yet shown an isolated p-well
+       that it draws, extracts and matches.
+     - high
+     - A one-device test draws, extracts and matches an isolated NMOS before the half-bridge is drawn, or the
+       high side moves to a driver with no NMOS in a floating well.
+     - pending (one-device isolated NMOS test)
+   * - F5
+     - The half-bridge bench fed its cascode levels and VFL from ideal sources, and the other block benches
+       loaded their outputs with fixed capacitors or ideal switches. That hid F1 and F3.
+     - high
+     - Planned: every block bench loads its block with its real next stage and feeds it from its real
+       neighbours.
+     - pending (block benches)
+   * - F6
+     - Channel at typical, 150 kHz. The kit's compiled PSP has no Newton limiting, so one iterate can run away to
+       NaN, and 12 of 14 long runs died. A 1.12 ms run costs hours even when it runs.
+     - high
+     - PSP 103 is built from the kit's own Verilog-A source with limitlog on every terminal voltage (make psp).
+       The channel decks run on it as the stand-in, differing from the sign-off run only in the PSP build,
+       and a test shows that it gives the kit build's figures on block benches. The channel decks run at
+       reltol 1e-3 with KLU and a 10 ns step, and save only what they measure. CI runs the gain deck at typical
+       on the stand-in, and the long runs are make targets recorded in the channel run table.
+     - stand-in equivalence test; stand-in gain run in CI; channel run table
+   * - F7
+     - The carrier's set-reset latch has no power-down state. The source-stepped DC point leaves it metastable,
+       and VDDA then draws 234 uA in power-down.
+     - low
+     - Planned: the latch gets a defined state while its bias is off.
+     - pending (power-down deck, VDDA current)
+   * - F8
+     - The cells hold 4.5 mm2 of cap_cmim, mostly bulk decoupling in the rail and the divider.
+     - medium
+     - Planned: active clamps and buffered levels replace bulk decoupling, and the README gets an area table.
+     - pending (area table)
+   * - F9
+     - Channel at the slow corner, VDDH 2.7 V, -40 C. VFL sits at its 0.87 V floor, which leaves 1.8 V for the
+       high-side latch and predriver, and the high side never switches.
+     - high
+     - Planned: VFL falls to VSSH at low battery, or the high side is sized for 1.8 V at -40 C.
+     - pending (half-bridge bench at 2.7 V, slow; gain row at the slow corner)

@@ -1,0 +1,121 @@
+import concurrent.futures
+import os
+from pathlib import Path
+
+import pytest
+
+from awabridge import standin
+
+
+def test_figures_known_answer():
+    log = "Circuit: * run\nerror_db = -0.125\n gain_vv = 2.957e+00 \nnoise = 3\nnot a figure = 4 V\n"
+    assert standin.figures(log) == {"error_db": -0.125, "gain_vv": 2.957, "noise": 3.0}
+
+
+@pytest.mark.parametrize("log", [
+    "Error: Transient op failed, timestep too small\nerror_db = 0.1\n",
+    "doAnalyses: TRAN:  Timestep too small; time = 6.6e-05\nerror_db = 0.1\n",
+    "Error: no such vector out_pos\n",
+    "error_db = nan\n",
+    "error_db = inf\nother = 1\n",
+    "",
+    "Circuit: * run\nTotal analysis time (seconds) = 12\n",
+])
+def test_failed_or_empty_runs_raise(log):
+    with pytest.raises(standin.StandinError):
+        standin.figures(log)
+
+
+def test_parse_at():
+    assert standin.parse_at("vddh=3.6,fsel=1") == {"vddh": 3.6, "fsel": 1.0}
+    assert standin.parse_at(None) == {}
+    with pytest.raises(standin.StandinError):
+        standin.parse_at("vddh=high")
+
+
+@pytest.fixture
+def kit(monkeypatch, tmp_path):
+    tech = tmp_path / "pdk" / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    (tech / "osdi").mkdir(parents=True)
+    for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc"):
+        (tech / "osdi" / f"{name}.osdi").write_text("")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    limited = tmp_path / "limited.osdi"
+    limited.write_text("")
+    return tech, limited
+
+
+def test_slow_corner_deck(kit, tmp_path):
+    tech, limited = kit
+    deck = standin.compose("gain", "slow", {"vddh": 4.8, "fsel": 1}, tmp_path / "run", limited)
+    text = deck.path.read_text()
+    for line in ("mos_ss", "res_wcs", "cap_wcs", "hbt_wcs", "dio_ss", ".temp -40", ".param vdd=2.52",
+                 ".param vddh=4.8", ".param fsel=1", ".param gsel=3", ".include cells.spice"):
+        assert line in text
+    assert "mos_tt" not in text and ".param vddh=2.7" not in text
+    assert text.rstrip().endswith(".end") and text.count("\n.end\n") == 1
+    assert ".subckt board" in text and ".include" not in text.replace(".include cells.spice", "").replace(
+        f".include {tech / 'models' / 'sg13g2_bondpad.lib'}", "")
+    assert ".subckt halfbridge" in (tmp_path / "run" / "cells.spice").read_text()
+
+
+def test_spiceinit_loads_the_limited_build(kit, tmp_path):
+    tech, limited = kit
+    standin.compose("vf", "typical", {}, tmp_path / "run", limited)
+    init = (tmp_path / "run" / ".spiceinit").read_text()
+    assert f"osdi {limited}" in init and f"osdi {tech / 'osdi' / 'psp103.osdi'}" not in init
+    assert f"osdi {tech / 'osdi' / 'r3_cmc.osdi'}" in init and "set num_threads=1" in init
+
+
+def test_hot_run_and_command_bench(kit, tmp_path):
+    _, limited = kit
+    command = standin.compose("stress", "slow", {"vddh": 4.8, "temp": 85.0}, tmp_path / "run", limited)
+    assert command.words[:3] == ["python3", "-m", "awabridge.stress"]
+    assert command.environment["SIGNOFF_VDDH"] == "4.8" and command.environment["SIGNOFF_TEMP"] == "85.0"
+    header = Path(command.environment["SIGNOFF_HEADER"]).read_text()
+    assert ".temp 85.0" in header and "mos_ss" in header
+
+
+@pytest.mark.parametrize("bench, corner, at, why", [
+    ("nobench", "typical", {}, "no bench"),
+    ("gain", "nocorner", {}, "no corner"),
+    ("gain", "typical", {"vddx": 1.0}, "no parameter"),
+])
+def test_bad_requests_fail(kit, tmp_path, bench, corner, at, why):
+    _, limited = kit
+    with pytest.raises(standin.StandinError, match=why):
+        standin.compose(bench, corner, at, tmp_path / "run", limited)
+
+
+def test_missing_limited_build_fails(kit, tmp_path):
+    with pytest.raises(standin.StandinError, match="make psp"):
+        standin.compose("vf", "typical", {}, tmp_path / "run", tmp_path / "absent.osdi")
+
+
+# The limited build against the kit's build on block benches where both run: a DC sweep, an operating
+# point with AC, and a short transient. Both runs are composed alike and differ only in the PSP build.
+EQUAL = [
+    ("vf", {}, {"vhigh": 1e-4, "vlow": 1e-4}),
+    ("ota_ac", {}, {"ivdda_ua": 1e-4, "a0_db": 1e-4, "ugb_mhz": 1e-4, "ph_ugb": 1e-4, "cmrr_db": 1e-3,
+                    "out_high_v": 1e-4, "out_low_v": 1e-4}),
+    ("carrier", {"fsel": 0}, {"freq_khz": 1e-4, "startup_us": 1e-3, "vmin": 1e-3, "vmax": 1e-3, "ivdda_ua": 1e-3}),
+]
+
+
+def test_limited_build_gives_the_kit_figures(tmp_path):
+    if not standin.LIMITED.is_file():
+        pytest.fail(f"{standin.LIMITED} is missing: run make psp first")
+    kit_psp = standin.kit_models() / "osdi" / "psp103.osdi"
+
+    def one(bench, at, build, psp):
+        return standin.compose(bench, "typical", at, tmp_path / f"{bench}_{build}", psp).run()
+
+    jobs = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(6, os.cpu_count() or 1)) as pool:
+        for bench, at, _ in EQUAL:
+            for build, psp in (("kit", kit_psp), ("limited", standin.LIMITED)):
+                jobs[bench, build] = pool.submit(one, bench, at, build, psp)
+    for bench, _, tolerances in EQUAL:
+        kit_figures, limited_figures = jobs[bench, "kit"].result(), jobs[bench, "limited"].result()
+        for name, tolerance in tolerances.items():
+            assert limited_figures[name] == pytest.approx(kit_figures[name], rel=tolerance), (bench, name)
