@@ -43,6 +43,8 @@ def row(result):
         if missing := [name for name in names if name not in figures]:
             raise RecordError(f"{bench} {result['corner']} printed no {', '.join(missing)}")
         shown, status = ", ".join(f"{name} {figures[name]:.4g}" for name in names), "ran"
+        if "largest" in result:
+            shown += f" ({result['largest']})"
     cpu = f"{result['cpu_s']:.0f}" if "cpu_s" in result else ""
     simulated = f"{figures['sim_us']:.1f}" if "sim_us" in figures else ""
     return f"| {bench} | {result['corner']} | {conditions} | {shown} | {status} | {cpu} | {simulated} | {result.get('source', 'unknown')} |"

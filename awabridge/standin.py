@@ -243,6 +243,11 @@ def main(argv=None):
         record["error"] = str(error)
     if (folder / "cpu_s").is_file():
         record["cpu_s"] = float((folder / "cpu_s").read_text())
+    if (folder / "run.log").is_file():
+        named = [line[len("largest: "):] for line in (folder / "run.log").read_text(errors="replace").splitlines()
+                 if line.startswith("largest: ")]
+        if named:
+            record["largest"] = named[-1]
     (folder / "result.json").write_text(json.dumps(record, indent=1) + "\n")
     if record["error"]:
         print(f"standin: {args.bench} {tag}: {record['error']}", file=sys.stderr)

@@ -151,9 +151,10 @@ reading showed. A row whose fix is not built yet names the pending row that hold
      - Eight NMOS of each half-bridge have their bulk on VFL or vcp. Magic has not yet shown an isolated p-well
        that it draws, extracts and matches.
      - high
-     - A one-device test draws, extracts and matches an isolated NMOS before the half-bridge is drawn, or the
-       high side moves to a driver with no NMOS in a floating well.
-     - pending (one-device isolated NMOS test)
+     - One sg13_hv_nmos in the kit's isolation box (nBuLay under an NWell ring) is drawn from the kit's
+       generators, and signoff's extraction puts its body on a net of its own that netgen matches. The
+       kit's KLayout decks find no error in it. The high side keeps its NMOS in isolated p-wells.
+     - isolated NMOS test (make isolated-nmos, in make test)
    * - F5
      - The half-bridge bench fed its cascode levels and VFL from ideal sources, and the other block benches
        loaded their outputs with fixed capacitors or ideal switches. That hid F1 and F3.
@@ -175,8 +176,10 @@ reading showed. A row whose fix is not built yet names the pending row that hold
      - The carrier's set-reset latch has no power-down state. The source-stepped DC point leaves it metastable,
        and VDDA then draws 234 uA in power-down.
      - low
-     - Planned: the latch gets a defined state while its bias is off.
-     - pending (power-down deck, VDDA current)
+     - The pull-down that parked one latch input without bias is now a pull-up, so the latch powers down set
+       and has exactly one DC solution. The carrier alone draws 0.011 uA from VDDA in power-down (fast, 85 C,
+       source-stepped DC point), and its bench figures did not move.
+     - carrier bench, every corner; power-down deck, VDDA current
    * - F8
      - The cells hold 4.5 mm2 of cap_cmim, mostly bulk decoupling in the rail and the divider.
      - medium
@@ -188,3 +191,72 @@ reading showed. A row whose fix is not built yet names the pending row that hold
      - high
      - Planned: VFL falls to VSSH at low battery, or the high side is sized for 1.8 V at -40 C.
      - pending (half-bridge bench at 2.7 V, slow; gain row at the slow corner)
+
+Review of the clamped output stage plan
+---------------------------------------
+
+The plan for the second output stage (clamped cascode gates, low-battery VFL switch, power-down parking) was
+given with the specification and the architecture to a reviewer who had no part in it. The reviewer worked
+the cases by hand and with single-device runs of the kit's models. The plan is being revised and will be
+reviewed again before it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - VDDH 4.8 V, 0.37 A into the output, N stack turning on while the P diodes hold the output at 6.05 V.
+       The output cannot fall until the N stack carries the whole current, and with VCN at 2.8 V and its body
+       on VSSH, Ncasc carries 0.37 A only with X at 1.41 V, so it holds 4.64 V. No VCN within gate-bulk
+       3.3 V helps, and the mirror case gives Pcasc 4.47 V. A passive clamp band cannot serve both current
+       directions.
+     - high
+     - Ncasc in an isolated p-well on X, and gate drive that depends on the state: VCN near 3.9 V before a
+       hard falling edge and VCP at 0.8 V or less before a hard rising edge, with gate-drain held within
+       3.3 V as the output moves.
+     - pending (revised plan, then the half-bridge bench at 4.8 V)
+   * - C2
+     - Power-down at 4.8 V. The low-battery switch from VFL to VSSH sees the whole battery, drain-source and
+       gate-drain, and nothing gates it off while VFL is pulled to VDDH.
+     - high
+     - Cascode the switch from a divider tap and gate it off in power-down.
+     - pending (revised plan)
+   * - C3
+     - The clamp edges sit 50 mV inside the gate bounds. A follower drifts past its threshold after an edge
+       (2.105 V after 1 us), 0.76 VDDA is 2.11 V at VDDA 2.78 V, and a 4.4 to 4.8 V battery step leaves VCN
+       at 2.58 V, so gate-drain reaches 3.47 V at the next edge.
+     - high
+     - Levels from an absolute reference with at least 0.2 V of margin, refreshed between edges.
+     - pending (revised plan)
+   * - C4
+     - Below VDDH 4.0 V the plan's table puts the pull-up and pull-down thresholds of a clamp at one level,
+       so both followers conduct. At 3.6 V that is 8.4 mW of idle power with the smallest followers.
+     - high
+     - Thresholds at least 0.2 V apart at every battery voltage.
+     - pending (revised plan; idle row)
+   * - C5
+     - The NMOS pull-up needs a gate above 2.8 V to reach 2.0 V, the PMOS pull-down with its well on VDDH
+       needs 3.42 V gate-bulk, and the edge current into a conducting cascode's gate is 50 to 105 mA, not
+       15 to 30 mA, because its whole channel moves with the output.
+     - medium
+     - PMOS followers in source-tied wells, follower gates parked near VDDH/2 in power-down, followers sized
+       for the whole channel charge.
+     - pending (revised plan)
+   * - C6
+     - The low-battery switch engaged at 3.3 V can leave VFL at 0 V at VDDH 3.57 V, and within 0.1 V of its
+       threshold the supply bounce can toggle it at the carrier rate.
+     - medium
+     - Engage at 3.0 V or lower, filter the sensed battery, and change state only while the high side is idle.
+     - pending (revised plan)
+   * - C7
+     - VDDH - 2.0 V cannot come from a resistive divider, the output-to-X coupling lifts X only to 2.8 to
+       3.0 V against 12 pF of device capacitance, and the levels depart from the divider-set cascode gates.
+     - low
+     - Bias-fed references for the levels, coupling sized against the device capacitance, and the
+       departure recorded in the plan.
+     - pending (revised plan)

@@ -1,6 +1,6 @@
 # Output stage with clamped cascode gates
 
-This is the plan for the second half-bridge, which replaces the ride-and-restore cascode gates of the first one. It is written before the circuit so that it can be reviewed first. Voltages are for VDDH 4.8 V unless a line says otherwise.
+This is the plan for the second half-bridge, which replaces the ride-and-restore cascode gates of the first one. It is written before the circuit so that it can be reviewed first. Its first review (C1 to C7 in the design review) found that a passive clamp band cannot hold the cascodes through a hard-switched edge, so the plan below is being revised before anything is built. Voltages are for VDDH 4.8 V unless a line says otherwise.
 
 ## Stack and its windows
 
