@@ -73,3 +73,15 @@ isolated-nmos:
 	cd $(ISOLATED) && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/layout/isolated_nmos.tcl < /dev/null > magic.log 2>&1
 	@test -s $(ISOLATED)/isolated_nmos.gds || { echo "Magic wrote no GDS; see $(ISOLATED)/magic.log"; exit 1; }
 	$(SIGNOFF) extract tests/cases/isolated_nmos/isolated_nmos.toml isolated_nmos -j 1 --out $(ISOLATED)/signoff --to $(ISOLATED)/extracted
+
+# Mismatch of the matched blocks, fixed-seed samples at each corner into build/mismatch
+# The comparator bench takes several minutes a sample, so it gets 15 samples and the others 30.
+MISMATCH = build/mismatch
+.PHONY: mismatch
+mismatch: setup
+	for corner in typical slow fast; do \
+	  $(SIGNOFF) sim $(CONFIG) comparator --corner $$corner --samples 15 -j 1 --out $(MISMATCH)/comparator_$$corner; \
+	  for bench in mismatch_ota mismatch_network carrier; do \
+	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 30 -j 1 --out $(MISMATCH)/$${bench}_$$corner; \
+	  done; \
+	done

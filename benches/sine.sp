@@ -3,8 +3,8 @@
 .include board.spice
 .include pins.spice
 
-* Channel transients run at reltol 1e-3 with KLU and a 10 ns step; the mean output moves 0.2 % against reltol 1e-4.
-.option reltol=1e-3 klu
+* Channel transients run at reltol 1e-3 with KLU, trapezoidal integration and a 10 ns step.
+.option reltol=1e-3 klu method=trap
 
 * Only what the measurement reads is kept: every node of the channel costs about 30 MB per simulated us.
 .save v(spk_p) v(spk_m) v(expect)

@@ -23,3 +23,7 @@ Runs still stop at single fast edges: the EN input buffer (1.04 us), the carrier
 At reltol 1e-3 the enable phase costs about 3.9 s per us and switching about 8 s per us (10 ns maximum step), but no run at that setting has yet lasted more than 5 us of switching.
 
 Before run rises, an accepted point costs about 10 Newton iterations and 30 % of all points are rejected. Matrix load (device evaluation) takes three quarters of the CPU time. The cost sits at the edges. With KLU one in-phase edge of both outputs took about 1,400 time points: 750 in the 50 ns before the output moves (comparator, input logic, break-before-make sense and predrivers) and 460 in the 80 ns after it, while VDDH, VSSH and the outputs ring at about 250 MHz with 50 mV peak to peak on the package inductance. Between edges the run takes about 100 points per us. At these rates the 1.12 ms sine deck needs several hours, so it does not yet fit the 120-minute CI run.
+
+## Limited PSP build
+
+PSP 103 built from the kit's Verilog-A source with limitlog on every terminal voltage (make psp) takes the channel through enable and switching where the kit's build stops, but the bound matters. With a 4 V bound and gear integration the gain run at typical still stopped at 81.2 us, where comparator A decided inside one 10 ns step and every retry down to 1.25e-20 s failed. The same deck to 84 us ran through with trapezoidal integration, with a 5 ns step, and with a 1 V bound, and the whole gain run (279 us) ran through with a 1 V bound and either method, and with a 4 V bound and trapezoidal integration. The figures agree within 0.04 dB (-0.050, -0.057 and -0.086 dB). We keep the 1 V bound, because it acts on the cause, and trapezoidal integration, which was the cheaper of the two at 2,740 s of CPU for the 279 us run. Every run is in the channel run table.
