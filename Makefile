@@ -85,3 +85,19 @@ mismatch: setup
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 30 -j 1 --out $(MISMATCH)/$${bench}_$$corner; \
 	  done; \
 	done
+
+# Each block's shortest bench once at every corner of benches/crossings.toml, one run after another, into
+# build/crossings, then the tables in doc/crossings.md. A failed run is recorded as failed.
+# The half-bridge takes its stack bench, which turns each stack on through the level shifter within 4 us.
+CROSSINGS = build/crossings
+CROSSING_CORNERS = benches/crossings.toml
+CROSSING_NAMES = $(shell $(PYTHON) -c 'import sys, tomllib; print(*(c["name"] for c in tomllib.load(open(sys.argv[1], "rb"))["corner"]))' $(CROSSING_CORNERS))
+CROSSING_BENCHES = bias_sequence divider rail ota_loop gmc_loop carrier comparator stack
+.PHONY: crossings
+crossings: setup
+	for bench in $(CROSSING_BENCHES); do \
+	  for corner in $(CROSSING_NAMES); do \
+	    $(STANDIN) $$bench --corner $$corner --corners $(CROSSING_CORNERS) --kit --out $(CROSSINGS)/$$bench/$$corner || true; \
+	  done; \
+	done
+	$(PYTHON) -m awabridge.crossings $(CROSSINGS) $(CROSSING_CORNERS) doc/crossings.md $(CROSSING_BENCHES)

@@ -24,6 +24,8 @@ FAILURE = re.compile(
 
 CORNER_LIBS = ("cornerMOSlv.lib mos_{process}", "cornerMOShv.lib mos_{process}", "cornerRES.lib res_{res}",
                "cornerCAP.lib cap_{cap}", "cornerHBT.lib hbt_{hbt}", "cornerDIO.lib dio_{diode}")
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES = ("typ", "wcs", "bcs")
 
 
 class StandinError(RuntimeError):
@@ -48,11 +50,47 @@ def load_config(path=CONFIG):
     return config
 
 
-def find(items, name, what):
+def find(items, name, what, where="the configuration"):
     for item in items:
         if item.get("name") == name:
             return item
-    raise StandinError(f"the configuration has no {what} named {name}")
+    raise StandinError(f"{where} has no {what} named {name}")
+
+
+def number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
+def load_corners(path):
+    """The [[corner]] tables of a corner file, in the form of the limits file."""
+    try:
+        corners = tomllib.loads(Path(path).read_text()).get("corner")
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise StandinError(f"cannot read {path}: {error}") from None
+    if not isinstance(corners, list) or not corners:
+        raise StandinError(f"{path} holds no [[corner]] table")
+
+    names = set()
+    for corner in corners:
+        name = corner.get("name") if isinstance(corner, dict) else None
+        if not isinstance(name, str) or not name:
+            raise StandinError(f"{path} has a corner without a name")
+        if name in names:
+            raise StandinError(f"{path} names corner {name} twice")
+        names.add(name)
+        if unknown := sorted(set(corner) - {"name", "process", "vdd", "temp", "res", "cap", "hbt", "params"}):
+            raise StandinError(f"corner {name} in {path} has unknown keys {', '.join(unknown)}")
+        if corner.get("process") not in PROCESSES:
+            raise StandinError(f"corner {name} in {path} has no process of {', '.join(PROCESSES)}")
+        if not number(corner.get("vdd")) or not number(corner.get("temp")):
+            raise StandinError(f"corner {name} in {path} needs vdd and temp as numbers")
+        for key in ("res", "cap", "hbt"):
+            if corner.get(key, "typ") not in PASSIVES:
+                raise StandinError(f"corner {name} in {path} has {key} {corner[key]!r}, not one of {', '.join(PASSIVES)}")
+        params = corner.get("params", {})
+        if not isinstance(params, dict) or not all(number(value) for value in params.values()):
+            raise StandinError(f"corner {name} in {path} needs its params as numbers")
+    return corners
 
 
 def kit_models():
@@ -109,13 +147,17 @@ def spiceinit(tech, psp):
                      + [f"osdi {model}" for model in models]) + "\n"
 
 
-def compose(bench_name, corner_name, at, folder, psp, config=None):
-    """Write run.sp, cells.spice and .spiceinit for one run into folder."""
+def compose(bench_name, corner_name, at, folder, psp, config=None, corners=None):
+    """Write run.sp, cells.spice and .spiceinit for one run into folder, at a corner of the configuration
+    or, when corners is given, of that list."""
     config = config or load_config()
     bench = find(config.get("bench", []), bench_name, "bench")
     if "deck" not in bench and "command" not in bench:
         raise StandinError(f"bench {bench_name} has neither deck nor command")
-    corner = find(config.get("corner", []), corner_name, "corner")
+    if corners is None:
+        corner = find(config.get("corner", []), corner_name, "corner")
+    else:
+        corner = find(corners, corner_name, "corner", "the corner file")
     params = dict(corner.get("params", {}))
     for key, value in at.items():
         if key != "temp" and key not in params:
@@ -220,6 +262,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench")
     parser.add_argument("--corner", default="typical")
+    parser.add_argument("--corners", help="TOML file of [[corner]] tables to take the corner from")
     parser.add_argument("--at", help="parameter overrides, as vddh=3.6,fsel=0")
     parser.add_argument("--kit", action="store_true", help="run on the kit's own PSP build")
     parser.add_argument("--out", default=None)
@@ -234,11 +277,14 @@ def main(argv=None):
     folder = Path(args.out or ROOT / "build" / "standin" / args.bench / tag)
     record = {"bench": args.bench, "corner": args.corner, "at": at, "psp": build, "figures": {}, "error": None,
               "source": source_state()}
+    if args.corners:
+        record["corners"] = args.corners
     try:
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "result.json").unlink(missing_ok=True)
+        corners = load_corners(args.corners) if args.corners else None
         psp = kit_models() / "osdi" / "psp103.osdi" if args.kit else LIMITED
-        record["figures"] = compose(args.bench, args.corner, at, folder, psp).run()
+        record["figures"] = compose(args.bench, args.corner, at, folder, psp, corners=corners).run()
     except StandinError as error:
         record["error"] = str(error)
     if (folder / "cpu_s").is_file():

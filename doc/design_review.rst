@@ -183,8 +183,9 @@ reading showed. A row whose fix is not built yet names the pending row that hold
    * - F8
      - The cells hold 4.5 mm2 of cap_cmim, mostly bulk decoupling in the rail and the divider.
      - medium
-     - Planned: active clamps and buffered levels replace bulk decoupling, and the README gets an area table.
-     - pending (area table)
+     - The README has an area table made from the cells (python3 -m awabridge.area): 4.58 mm2 of MIM, 4.2 mm2
+       of it in the rail and the divider. Planned: active gate drive and buffered levels replace bulk decoupling.
+     - area table in the README; pending (MIM area)
    * - F9
      - Channel at the slow corner, VDDH 2.7 V, -40 C. VFL sits at its 0.87 V floor, which leaves 1.8 V for the
        high-side latch and predriver, and the high side never switches.

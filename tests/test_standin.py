@@ -1,4 +1,5 @@
 import concurrent.futures
+import json
 import os
 from pathlib import Path
 
@@ -119,3 +120,99 @@ def test_limited_build_gives_the_kit_figures(tmp_path):
         kit_figures, limited_figures = jobs[bench, "kit"].result(), jobs[bench, "limited"].result()
         for name, tolerance in tolerances.items():
             assert limited_figures[name] == pytest.approx(kit_figures[name], rel=tolerance), (bench, name)
+
+
+# Corners from a file of their own
+CORNERS = """
+[[corner]]
+name = "mixed"
+process = "ff"
+vdd = 2.52
+temp = -40
+res = "wcs"
+cap = "bcs"
+params = {vddh = 4.8, fsel = 0, gsel = 3}
+
+[[corner]]
+name = "warm"
+process = "ss"
+vdd = 2.78
+temp = 85
+params = {vddh = 2.7, fsel = 1, gsel = 0}
+"""
+
+
+def corner_file(tmp_path, text=CORNERS):
+    path = tmp_path / "corners.toml"
+    path.write_text(text)
+    return path
+
+
+def test_corner_from_a_file(kit, tmp_path):
+    tech, limited = kit
+    corners = standin.load_corners(corner_file(tmp_path))
+    lines = standin.compose("gain", "mixed", {}, tmp_path / "run", limited, corners=corners).path.read_text().splitlines()
+    models = tech / "models"
+    for line in (f".lib {models / 'cornerMOSlv.lib'} mos_ff", f".lib {models / 'cornerMOShv.lib'} mos_ff",
+                 f".lib {models / 'cornerRES.lib'} res_wcs", f".lib {models / 'cornerCAP.lib'} cap_bcs",
+                 f".lib {models / 'cornerHBT.lib'} hbt_typ", f".lib {models / 'cornerDIO.lib'} dio_ff",
+                 ".temp -40", ".param vdd=2.52", ".param vddh=4.8", ".param fsel=0", ".param gsel=3"):
+        assert line in lines
+    assert not any(line.startswith(".temp") and line != ".temp -40" for line in lines)
+
+    lines = standin.compose("gain", "warm", {"vddh": 3.6}, tmp_path / "warm", limited, corners=corners).path.read_text()
+    for line in ("mos_ss", "res_typ", "cap_typ", ".temp 85", ".param vdd=2.78", ".param vddh=3.6", ".param fsel=1",
+                 ".param gsel=0"):
+        assert line in lines
+
+
+def test_corner_missing_from_the_file_fails(kit, tmp_path):
+    _, limited = kit
+    corners = standin.load_corners(corner_file(tmp_path))
+    with pytest.raises(standin.StandinError, match="corner file has no corner named typical"):
+        standin.compose("gain", "typical", {}, tmp_path / "run", limited, corners=corners)
+
+
+@pytest.mark.parametrize("text, why", [
+    ("[[corner]\nname = 'mixed'\n", "cannot read"),
+    ("[corner]\nname = 'mixed'\n", "no \\[\\[corner\\]\\]"),
+    ("", "no \\[\\[corner\\]\\]"),
+    (CORNERS.replace('cap = "bcs"', 'cap = "fast"'), "cap 'fast'"),
+    (CORNERS.replace('process = "ff"', 'process = "nokit"'), "no process"),
+    (CORNERS.replace("temp = -40\n", ""), "vdd and temp"),
+    (CORNERS.replace("temp = 85", 'temp = "hot"'), "vdd and temp"),
+    (CORNERS.replace("temp = 85", "tmp = 85"), "unknown keys tmp"),
+    (CORNERS.replace("vddh = 2.7", "vddh = 'low'"), "params"),
+    (CORNERS.replace('"warm"', '"mixed"'), "twice"),
+])
+def test_garbled_corner_file_fails(tmp_path, text, why):
+    with pytest.raises(standin.StandinError, match=why):
+        standin.load_corners(corner_file(tmp_path, text))
+
+
+def test_missing_corner_file_fails(tmp_path):
+    with pytest.raises(standin.StandinError, match="cannot read"):
+        standin.load_corners(tmp_path / "absent.toml")
+
+
+def test_failed_corner_lookup_is_recorded(kit, tmp_path):
+    assert standin.main(["vf", "--corner", "typical", "--corners", str(corner_file(tmp_path)),
+                         "--out", str(tmp_path / "run")]) == 1
+    result = json.loads((tmp_path / "run" / "result.json").read_text())
+    assert result["corner"] == "typical" and "no corner named typical" in result["error"]
+    assert result["corners"] == str(tmp_path / "corners.toml")
+
+
+def test_crossing_corners():
+    corners = {corner["name"]: corner for corner in standin.load_corners(standin.ROOT / "benches" / "crossings.toml")}
+    expected = {
+        "slow_cold_high": ("ss", "wcs", -40, 2.78, 4.8), "fast_hot_low": ("ff", "bcs", 85, 2.52, 2.7),
+        "ff_wcs": ("ff", "wcs", 27, 2.65, 3.6), "ss_bcs": ("ss", "bcs", 27, 2.65, 3.6),
+        "ff_wcs_hot": ("ff", "wcs", 85, 2.65, 3.6), "ss_bcs_cold": ("ss", "bcs", -40, 2.65, 3.6),
+    }
+    assert corners.keys() == expected.keys()
+    for name, (process, passives, temp, vdd, vddh) in expected.items():
+        corner = corners[name]
+        assert (corner["process"], corner["temp"], corner["vdd"]) == (process, temp, vdd), name
+        assert corner["res"] == corner["cap"] == corner["hbt"] == passives, name
+        assert corner["params"] == {"vddh": vddh, "fsel": 0, "gsel": 3}, name

@@ -51,3 +51,13 @@ The high-side latch and predriver keep their NMOS in an isolated p-well on VFL i
 ## Benches
 
 The half-bridge bench drives both half-bridges, fed by the real divider, rail and bias, at VDDH 4.8 V and every corner, with the coil at its full-scale current of 0.37 A, and prints the largest device voltage and the device that sets it. A second run at VDDH 2.7 V, slow, -40 C must switch. The divider bench is loaded by both half-bridges switching and holds its taps within 50 mV.
+
+## Hard-switched edges
+
+The review showed that the windows above hold only while a stack carries no current. With 0.37 A flowing into the output, the falling edge is hard-switched: the P diodes hold the output at 6.05 V until the N stack carries the whole coil current, so the N stack holds 6.05 V while its current ramps from zero to 0.37 A. During that ramp both devices carry the same current, and the mid node sits at X = VCN - Vgs(Ncasc, I). Keeping both devices within 3.3 V asks for X between 2.75 and 3.3 V, so
+
+    2.75 V + Vgs(I) <= VCN <= 3.3 V + Vgs(I)
+
+for every current of the ramp. Vgs of Ncasc (16 mm, body on X) runs from about 0.75 V near zero current to about 1.13 V at 0.37 A (1.3 V at slow, -40 C), which leaves VCN a window of 3.9 to 4.0 V at the slow corner. With the body on VSSH there is no window at all, because VCN may not exceed 3.3 V. The rising edge with 0.37 A out of the output mirrors this for VCP, with a window near 0.3 to 0.8 V.
+
+So the revised plan has to make the cascode gate follow the current through the commutation, widen the window (a wider Ncasc flattens Vgs(I), less bounce or a smaller junction drop narrows the output span), or both, and it must still return the gate below 3.3 V plus the output as the output falls. Until a plan meets these cases at every corner, the stress row stays unmet.
