@@ -42,12 +42,15 @@ def load(path, bench, corner):
 
 
 def corner_table(corners):
-    lines = ["| Corner | MOS | Passives | Temperature (C) | VDDA (V) | VDDH (V) |", "|---|---|---|---|---|---|"]
+    lines = ["| Corner | MOS | Passives | Temperature (C) | VDDA (V) | VDDH (V) | Other parameters |",
+             "|---|---|---|---|---|---|---|"]
     for corner in corners:
         passives = "/".join(sorted({corner.get(key, "typ") for key in ("res", "cap", "hbt")}))
-        vddh = corner.get("params", {}).get("vddh")
+        params = dict(corner.get("params", {}))
+        vddh = params.pop("vddh", None)
+        others = ", ".join(f"{key} {value:g}" for key, value in params.items())
         lines.append(f"| {corner['name']} | {corner['process']} | {passives} | {corner['temp']:g} | {corner['vdd']:g} | "
-                     f"{'' if vddh is None else format(vddh, 'g')} |")
+                     f"{'' if vddh is None else format(vddh, 'g')} | {others} |")
     return lines
 
 

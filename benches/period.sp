@@ -3,8 +3,8 @@
 .include board.spice
 .include pins.spice
 
-* Channel transients run at reltol 1e-3 with KLU, trapezoidal integration and a 10 ns step.
-.option reltol=1e-3 klu method=trap
+* Channel transients run at reltol 1e-3 with KLU and a 10 ns step.
+.option reltol=1e-3 klu
 
 * Only what the measurement reads is kept: every node of the channel costs about 30 MB per simulated us.
 .save v(spk_p) v(spk_m) v(xboard.xchip.tri) v(levels)

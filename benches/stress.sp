@@ -3,8 +3,8 @@
 .include board.spice
 .include pins.spice
 
-* Channel transients run at reltol 1e-3 with KLU, trapezoidal integration and a 10 ns step.
-.option reltol=1e-3 klu method=trap
+* Channel transients run at reltol 1e-3 with KLU and a 10 ns step.
+.option reltol=1e-3 klu
 
 * Phases: 1 enable from power-down, 2 full-scale switching, 3 battery step, 4 disable
 vphase phase 0 pwl(0 1 30u 1 30.01u 2 70u 2 70.01u 3 130u 3 130.01u 4)

@@ -55,8 +55,8 @@ def test_known_answer(runs, slow, fast):
     write("ota_loop", "slow_cold_high", result("ota_loop", "slow_cold_high", {"pm_deg": slow, "fc_dm_mhz": 5.576}))
     write("ota_loop", "fast_hot_low", result("ota_loop", "fast_hot_low", {"pm_deg": fast, "fc_dm_mhz": -3.1}))
     lines = make(tmp_path).splitlines()
-    assert "| slow_cold_high | ss | wcs | -40 | 2.78 | 4.8 |" in lines
-    assert "| fast_hot_low | ff | bcs | 85 | 2.52 | 2.7 |" in lines
+    assert "| slow_cold_high | ss | wcs | -40 | 2.78 | 4.8 | fsel 0, gsel 3 |" in lines
+    assert "| fast_hot_low | ff | bcs | 85 | 2.52 | 2.7 | fsel 0, gsel 3 |" in lines
     assert "## Network and OTA (ota_loop)" in lines
     assert "| Figure | slow_cold_high | fast_hot_low |" in lines
     assert f"| pm_deg | {slow:.4g} | {fast:.4g} |" in lines
