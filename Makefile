@@ -87,17 +87,20 @@ mismatch: setup
 	done
 
 # Each block's shortest bench once at every corner of benches/crossings.toml, one run after another, into
-# build/crossings, then the tables in doc/crossings.md. A failed run is recorded as failed.
+# build/crossings, then the tables in doc/crossings.md. A run that fails on the kit's PSP build is repeated
+# on the limited build in a folder of its own, and a failed run is recorded as failed.
 # The half-bridge takes its stack bench, which turns each stack on through the level shifter within 4 us.
 CROSSINGS = build/crossings
 CROSSING_CORNERS = benches/crossings.toml
 CROSSING_NAMES = $(shell $(PYTHON) -c 'import sys, tomllib; print(*(c["name"] for c in tomllib.load(open(sys.argv[1], "rb"))["corner"]))' $(CROSSING_CORNERS))
 CROSSING_BENCHES = bias_sequence divider rail ota_loop gmc_loop carrier comparator stack
 .PHONY: crossings
-crossings: setup
+crossings: setup psp
 	for bench in $(CROSSING_BENCHES); do \
 	  for corner in $(CROSSING_NAMES); do \
-	    $(STANDIN) $$bench --corner $$corner --corners $(CROSSING_CORNERS) --kit --out $(CROSSINGS)/$$bench/$$corner || true; \
+	    run="$(STANDIN) $$bench --corner $$corner --corners $(CROSSING_CORNERS)"; \
+	    rm -rf $(CROSSINGS)/$$bench/$$corner/limited; \
+	    $$run --kit --out $(CROSSINGS)/$$bench/$$corner || $$run --out $(CROSSINGS)/$$bench/$$corner/limited || true; \
 	  done; \
 	done
 	$(PYTHON) -m awabridge.crossings $(CROSSINGS) $(CROSSING_CORNERS) doc/crossings.md $(CROSSING_BENCHES)

@@ -27,8 +27,8 @@ params = {vddh = 2.7, fsel = 0, gsel = 3}
 """
 
 
-def result(bench, corner, figures, error=None):
-    return {"bench": bench, "corner": corner, "at": {}, "psp": "kit PSP build", "figures": figures, "error": error,
+def result(bench, corner, figures, error=None, psp="kit PSP build"):
+    return {"bench": bench, "corner": corner, "at": {}, "psp": psp, "figures": figures, "error": error,
             "source": "934704a2ba73", "cpu_s": 6.4}
 
 
@@ -36,8 +36,8 @@ def result(bench, corner, figures, error=None):
 def runs(tmp_path):
     (tmp_path / "corners.toml").write_text(CORNERS)
 
-    def write(bench, corner, content):
-        folder = tmp_path / "runs" / bench / corner
+    def write(bench, corner, content, build=""):
+        folder = tmp_path / "runs" / bench / corner / build
         folder.mkdir(parents=True, exist_ok=True)
         text = content if isinstance(content, str) else json.dumps(content)
         (folder / "result.json").write_text(text)
@@ -72,7 +72,41 @@ def test_failed_run_is_shown_with_its_error(runs):
     lines = make(tmp_path, ["stack"]).splitlines()
     assert "| rn_ohm | 0.232 |  |" in lines
     assert "| Status | ran | failed |" in lines
-    assert "- fast_hot_low: the run failed: timestep too small" in lines
+    assert "- fast_hot_low on the kit PSP build: the run failed: timestep too small" in lines
+
+
+def test_limited_build_stands_in_for_a_failed_kit_run(runs):
+    tmp_path, write = runs
+    write("ota_loop", "slow_cold_high", result("ota_loop", "slow_cold_high", {"pm_deg": 88.3}))
+    write("ota_loop", "slow_cold_high", result("ota_loop", "slow_cold_high", {"pm_deg": 12.0}), "limited")
+    write("ota_loop", "fast_hot_low", result("ota_loop", "fast_hot_low", {}, "ngspice exited with 1"))
+    write("ota_loop", "fast_hot_low", result("ota_loop", "fast_hot_low", {"pm_deg": 89.03}, psp="limited PSP build"),
+          "limited")
+    lines = make(tmp_path).splitlines()
+    assert "| pm_deg | 88.3 | 89.03 |" in lines
+    assert "| Status | ran | ran after a failure |" in lines
+    assert "| PSP build | kit PSP build | limited PSP build |" in lines
+    assert "- fast_hot_low on the kit PSP build: ngspice exited with 1" in lines
+
+
+def test_failed_on_both_builds(runs):
+    tmp_path, write = runs
+    write("ota_loop", "slow_cold_high", result("ota_loop", "slow_cold_high", {"pm_deg": 88.3}))
+    write("ota_loop", "fast_hot_low", result("ota_loop", "fast_hot_low", {}, "ngspice exited with 1"))
+    write("ota_loop", "fast_hot_low", result("ota_loop", "fast_hot_low", {}, "the run printed no figure",
+                                             psp="limited PSP build"), "limited")
+    lines = make(tmp_path).splitlines()
+    assert "| Status | ran | failed |" in lines
+    assert "- fast_hot_low on the limited PSP build: the run printed no figure" in lines
+
+
+def test_garbled_limited_result_fails(runs):
+    tmp_path, write = runs
+    write("ota_loop", "slow_cold_high", result("ota_loop", "slow_cold_high", {"pm_deg": 88.3}))
+    write("ota_loop", "fast_hot_low", result("ota_loop", "fast_hot_low", {}, "ngspice exited with 1"))
+    (tmp_path / "runs" / "ota_loop" / "fast_hot_low" / "limited").mkdir()
+    with pytest.raises(crossings.CrossingsError, match="cannot read"):
+        make(tmp_path)
 
 
 def test_missing_result_fails(runs):

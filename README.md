@@ -1,6 +1,6 @@
 # awabridge
 
-awabridge is a filterless class-D speaker driver IP in IHP SG13G2. One bridge-tied channel drives an 8 ohm speaker straight from a 2.7 to 4.8 V battery (VDDH) and a 2.65 V analog supply (VDDA), aiming at 300 mW with 75 % efficiency. It uses only the 3.3 V sg13_hv devices, rppd resistors and cap_cmim capacitors. The battery is above every device's rating, so each output switch sits under a cascode whose gate follows an always-on divider. Everything is hand-written SPICE, simulated in ngspice against the kit's models.
+awabridge is a filterless class-D speaker driver IP in IHP SG13G2. One bridge-tied channel drives an 8 ohm speaker straight from a 2.7 to 4.8 V battery (VDDH) and a 2.65 V analog supply (VDDA), aiming at 300 mW with 75 % efficiency. It uses only the 3.3 V sg13_hv devices, rppd resistors and cap_cmim capacitors. The battery is above every device's rating, so each output switch sits under a cascode whose gate follows an always-on divider. Everything is hand-written SPICE, simulated in ngspice against the kit's models. The project needs the `signoff` command, its sign-off tool: only a last line of SIGNOFF PASS is signed off.
 
 ```
  INP,INN -Rin-+-[OTA + C1]--+-[gm-C + C2]--+- comparator A - level shift - BBM predrivers - half-bridge A -- OUTP -+
@@ -12,20 +12,22 @@ awabridge is a filterless class-D speaker driver IP in IHP SG13G2. One bridge-ti
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet) and were made with `signoff sim` or `signoff run` on signoff/awabridge.toml. The row names are those of the sign-off configuration. A row that is not met stands in signoff/pending with its reason.
+Every figure is from the schematic (no block is drawn yet). Two kinds of run make them. `signoff run` on signoff/awabridge.toml runs every bench on the kit's PSP build, and that is what signs off. The channel decks die there within a few microseconds (the kit's compiled PSP has no Newton limiting), so they also run on the stand-in: the same deck at the same corner on a PSP build with Newton limiting, differing in nothing else (below). A row that is not met in `signoff run` stands in signoff/pending with its reason and, for the channel rows, the stand-in's figure.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| sine_typical, 1 kHz gain error at half full scale | within 0.5 dB | not measured: the CI run stopped at a logic edge at 66 us, and a whole run needs 4 to 6 h of CPU (below) | sine, typical |
-| gain, DC gain error at +-50 % full scale | within 0.5 dB | not measured, same cause | gain, 24 runs |
-| stress, largest device voltage at VDDH 4.8 V | 3.3 V | not measured, same cause | stress, 3 corners |
-| efficiency at 300 mW, slow, 85 C | at least 75 % | not measured, same cause | efficiency, slow |
-| idle power, 580 kHz | at most 10 mW | not measured, same cause | idle, typical |
-| powerdown_current, fast, 85 C | at most 5 uA | 3.30 uA | powerdown, fast (run with rshunt 1e12; the committed 1e11 adds about 50 nA) |
+| sine_typical, 1 kHz gain error at half full scale | within 0.5 dB | -0.025 dB (stand-in, plot in doc/sine_typical.png); signoff: the kit build stops at the EN edge | sine, typical (stand-in) |
+| gain, DC gain error at +-50 % full scale | within 0.5 dB | -0.086 dB at typical, 150 kHz, VDDH 3.6 V, gain 3 (stand-in); the other 23 runs not made yet; signoff: the kit build stops at the EN edge | gain, typical (stand-in, make channel-runs) |
+| stress, largest device voltage at VDDH 4.8 V | 3.3 V | 5.29 V at slow (Vds of Psw while switching), 5.06 V at typical (Psw), 5.27 V at fast (Vds of the P-sense switch xps_sw during enable) (stand-in) | stress, every corner (stand-in) |
+| efficiency at 300 mW, slow, 85 C | at least 75 % | 83.7 % at 320 mW (stand-in, schematic half-bridge; the row asks for the extracted one) | efficiency, slow, 85 C, VDDH 3.6 V (stand-in) |
+| idle power, 580 kHz | at most 10 mW | 6.12 mW (stand-in); signoff: the kit build stops at the EN edge (1.04 us) | idle, typical, fsel 1 (stand-in) |
+| powerdown_current, fast, 85 C | at most 5 uA | 3.30 uA (VDDA draws 9.4 uA) | powerdown, fast (signoff sim) |
 | ota_phase_margin | at least 60 deg | 88.7 deg, worst of 12 runs (3 corners, fsel 0 and 1, gsel 0 and 3) | ota_loop, all corners |
 | gmc_phase_margin | at least 60 deg | 72.0 deg, worst of 6 runs (fast, fsel 1) | gmc_loop, all corners |
 | carrier_startup | at most 50 us | 15.0 us, worst of 6 runs (slow, fsel 0) | carrier, all corners |
 | model_dc, psrr, thdn, max_power | | not built (no loop model yet) | |
+
+The stand-in runs, failures too, are listed with their CPU time and the source they ran from in doc/channel-runs.md.
 
 Block figures measured on the way (schematic):
 
@@ -37,38 +39,64 @@ Block figures measured on the way (schematic):
 | OTA open-loop gain, CMRR at 217 Hz | 87 dB, 110 dB | ota_ac, typical |
 | Carrier frequency, fsel 0 and 1 | 152.5 and 567 kHz (typical), 126.6 and 472.8 kHz (slow), 185.9 and 688.6 kHz (fast) | carrier, all corners |
 | Comparator delay, A-to-B match | 15.6 ns, 2.9 ns (limit 1 ns missed) | comparator, typical |
+| Carrier VDDA current in power-down, fast, 85 C | 0.011 uA | carrier alone, source-stepped DC point, then 20 us of transient |
+
+## Area
+
+Estimated by `python3 -m awabridge.area` from the device sizes in cells/, with the kit's layout rules for each device and a routing factor of 2 on MOS and resistor area. MIM is counted as drawn.
+
+| Block | Instances | MOS | Resistor | MIM | Block |
+|---|---|---|---|---|---|
+| bias | 1 | 753 um2 | 1,905 um2 | 10,363 um2 | 15,680 um2 |
+| divider | 1 | 323 um2 | 3,478 um2 | 1.466 mm2 | 1.474 mm2 |
+| rail | 1 | 1,312 um2 | 11,513 um2 | 2.739 mm2 | 2.765 mm2 |
+| network | 1 | 1,201 um2 | 27,104 um2 | 0.145 mm2 | 0.202 mm2 |
+| ota | 1 | 2,362 um2 | 2,601 um2 | 740 um2 | 10,666 um2 |
+| gmc | 1 | 1,152 um2 | 4,743 um2 | 45,976 um2 | 57,766 um2 |
+| carrier | 1 | 1,083 um2 | 4,243 um2 | 47,085 um2 | 57,737 um2 |
+| comparator | 2 | 891 um2 | 1,975 um2 | 0 um2 | 5,733 um2 |
+| halfbridge | 2 | 0.107 mm2 | 52 um2 | 60,579 um2 | 0.274 mm2 |
+| channel total | 11 | 0.223 mm2 | 59,643 um2 | 4.575 mm2 | 5.141 mm2 |
+
+The MIM is mostly bulk decoupling in the rail (2.74 mm2) and the divider (1.47 mm2). The output stage now being planned replaces it with clamps, and the aim is well under 1.5 mm2.
 
 ## Where the channel stands
 
-The channel runs through enable and switches with the loop closed at the typical corner, but two things keep its rows open. A run can still stop at a single fast logic edge (the EN buffer, a comparator decision, the Schmitt trigger that raises run) with ngspice reporting a time step of 6e-20 s, and whether it does depends on the run's step history. The longest run so far switched for 67 us after run rose. The channel also simulates slowly, at 11 to 26 s of CPU per microsecond while switching, so the 1.12 ms sine and efficiency decks do not fit a CI run. The notes in doc/notes give the details, and the channel rows stand in signoff/pending.
+On the stand-in the channel runs through enable and switches with the loop closed. At typical its 1 kHz gain at half full scale is within 0.03 dB of 3, its DC gain at the highest gain code is within 0.09 dB, and idle power at 580 kHz is 6.1 mW. Delivering 320 mW at the slow corner and 85 C it reaches 83.7 % efficiency. The output stage does not yet hold its devices within 3.3 V at VDDH 4.8 V: Psw holds 5.0 to 5.3 V while switching, and the P-sense branch 5.3 V during enable at the fast corner. A new output stage with clamped cascode gates has been planned and reviewed once (doc/output_stage.md and the design review), and its review found faults that the plan must answer before it is built. At the slow corner and VDDH 2.7 V the high side does not switch. These rows stand in signoff/pending.
 
 ## Setting up and running
 
-The machine needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT` (with its OSDI models), Python 3 and the `signoff` command. signoff is the project's sign-off tool: only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list.
+The machine needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT` (with its OSDI models and Verilog-A sources), OpenVAF, Magic, Netgen, Python 3 and the `signoff` command. signoff is the project's sign-off tool: only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Two commands do all set-up on a fresh machine:
 
 ```
-make channel   # installs the Python packages, runs the channel at typical through enable and ten carrier periods, and plots its output to build/channel/channel_typical.png
-make test      # installs the Python packages and runs the tests of the measurement code
+make channel   # installs the Python packages, builds the limited PSP, runs the channel at typical through enable and ten carrier periods on the stand-in, and plots its output to build/channel/channel_typical.png
+make test      # installs the Python packages, builds the limited PSP and runs the tests
 ```
 
-`make sine` runs the 1 kHz sine deck (several hours at present), `make signoff` runs the whole sign-off configuration, and `make bench BENCH=ota_loop CORNER=slow` runs one bench at one corner. CI (.ci/run) runs the tests, then `signoff run` on every configuration under signoff/, then prints signoff/pending. On a fresh clone with an empty HOME it took 38 min on 8 cores and ended SIGNOFF OPEN.
+`make signoff` runs the whole sign-off configuration, and `make bench BENCH=ota_loop CORNER=slow` runs one bench at one corner. `make channel-runs` runs every channel run of benches/channel_runs.txt on the stand-in (about 30 h of CPU) and `make record` writes their table to doc/channel-runs.md. `make sine` runs the 1 kHz deck alone. CI (.ci/run) runs the tests, then `signoff run` on every configuration under signoff/ beside one stand-in channel run (gain at typical), prints that run's figures and then signoff/pending.
+
+## The stand-in
+
+`make psp` copies the kit's PSP 103 Verilog-A source into build/, applies models/psp103_limit.patch (limitlog with a 1 V bound on every terminal voltage) and compiles it with OpenVAF. `python3 -m awabridge.standin BENCH --corner C [--at vddh=4.8,fsel=1]` writes the deck as the sign-off configuration defines it (corner libraries, options, temperature, parameters, the listed cells and the bench deck) and runs it in ngspice with the limited build in place of the kit's. Its result goes to build/standin/BENCH/TAG/result.json. A test runs three block benches (a DC sweep, an operating point with AC, and a carrier transient) on both builds and checks that they agree within 0.01 %. The channel decks run at reltol 1e-3 with KLU, gear integration and a 10 ns maximum step, and save only what they measure.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit per block, and channel.spice, the die netlist that joins them |
-| benches/ | ngspice decks, the board and package model (board.spice) and the shared pin sources (pins.spice) |
-| awabridge/ | Python measurement code: the stress measurement, the raw-file reader, the plot |
+| benches/ | ngspice decks, the board and package model (board.spice), the shared pin sources (pins.spice) and the list of stand-in channel runs |
+| awabridge/ | Python measurement code: the stress measurement, the raw-file reader, the plot, the stand-in runner, the run table and the area estimate |
+| models/ | the Newton-limiting patch for the kit's PSP source |
+| layout/ | Magic Tcl layouts (the isolated NMOS test cell) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of the measurement code, self-made cases in tests/cases and planted faults in tests/faults |
-| doc/ | design review table and notes on each design failure |
+| tests/ | tests of the measurement code and the stand-in, self-made cases in tests/cases and planted faults in tests/faults |
+| doc/ | design review table, the output stage plan, the channel run table and notes on each design failure |
 
-## Bench wall times
+## Bench times
 
-Measured on one core of the development machine while designing.
+Block benches, wall time on one core while designing:
 
 | Bench | Wall time per run |
 |---|---|
@@ -77,5 +105,16 @@ Measured on one core of the development machine while designing.
 | stack, vf | under 10 s |
 | rail | 3 to 3.5 min |
 | powerdown, 60 us in power-down | about 7 min |
-| channel decks before run rises | about 5 s of CPU per simulated microsecond |
-| channel decks while switching | 11 to 26 s of CPU per simulated microsecond, so the 1.12 ms sine deck needs 4 to 6 h |
+| stand-in equivalence test (six block runs on up to 6 cores) | about 50 s |
+
+Channel decks on the stand-in, CPU time of one run (each run on one core, so wall time is close to it):
+
+| Run | Simulated | CPU | CPU per simulated us |
+|---|---|---|---|
+| gain, typical, 150 kHz | 279 us | 2,890 s | 10.4 s |
+| idle, typical, 580 kHz | 139 us | 2,660 s | 19 s |
+| stress, fast | 165 us | 1,630 s | 9.9 s |
+| efficiency, slow, 85 C | 1,120 us | 9,240 s | 8.3 s |
+| period, typical | 97 us | 840 s | 8.7 s |
+| sine, typical | 1,120 us | 11,290 s | 10.1 s |
+The 580 kHz run costs twice as much per microsecond because it has four times the edges. CI's `signoff run` takes about 38 min on 8 cores, most of it in channel decks that die or meet their time-outs on the kit's build, and the stand-in gain run beside it about 48 min.
