@@ -12,15 +12,15 @@ awabridge is a filterless class-D speaker driver IP in IHP SG13G2. One bridge-ti
 
 ## Results
 
-Every figure is from the schematic (no block is drawn yet). Two kinds of run make them. `signoff run` on signoff/awabridge.toml runs every bench on the kit's PSP build, and that is what signs off. The channel decks die there within a few microseconds (the kit's compiled PSP has no Newton limiting), so they also run on the stand-in: the same deck at the same corner on a PSP build with Newton limiting, differing in nothing else (below). A row that is not met in `signoff run` stands in signoff/pending with its reason and, for the channel rows, the stand-in's figure.
+Every figure is from the schematic (no block is drawn yet). Two kinds of run make them. `signoff run` on signoff/awabridge.toml runs every bench on the kit's PSP build, and that is what signs off. The channel decks die there within 1 to 40 us (the kit's compiled PSP has no Newton limiting), so they also run on the stand-in: the same deck at the same corner on a PSP build with Newton limiting, differing in nothing else (below). A row that is not met in `signoff run` stands in signoff/pending with its reason and, for the channel rows, the stand-in's figure.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| sine_typical, 1 kHz gain error at half full scale | within 0.5 dB | -0.025 dB (stand-in, plot in doc/sine_typical.png); signoff: the kit build stops at the EN edge | sine, typical (stand-in) |
-| gain, DC gain error at +-50 % full scale | within 0.5 dB | -0.086 dB at typical, 150 kHz, VDDH 3.6 V, gain 3 (stand-in); the other 23 runs not made yet; signoff: the kit build stops at the EN edge | gain, typical (stand-in, make channel-runs) |
+| sine_typical, 1 kHz gain error at half full scale | within 0.5 dB | -0.025 dB (stand-in, plot in doc/sine_typical.png); signoff: the kit build stops at 18.4 us | sine, typical (stand-in) |
+| gain, DC gain error at +-50 % full scale | within 0.5 dB | -0.037 dB at typical, 150 kHz, VDDH 3.6 V, gain 3 (stand-in, CI); the other 23 runs not made yet; signoff: the kit build stops every run at 1.04 us | gain, typical (stand-in in CI) |
 | stress, largest device voltage at VDDH 4.8 V | 3.3 V | 5.29 V at slow (Vds of Psw while switching), 5.06 V at typical (Psw), 5.27 V at fast (Vds of the P-sense switch xps_sw during enable) (stand-in) | stress, every corner (stand-in) |
 | efficiency at 300 mW, slow, 85 C | at least 75 % | 83.7 % at 320 mW (stand-in, schematic half-bridge; the row asks for the extracted one) | efficiency, slow, 85 C, VDDH 3.6 V (stand-in) |
-| idle power, 580 kHz | at most 10 mW | 6.12 mW (stand-in); signoff: the kit build stops at the EN edge (1.04 us) | idle, typical, fsel 1 (stand-in) |
+| idle power, 580 kHz | at most 10 mW | 6.12 mW (stand-in); signoff: the kit build stops at 1.04 us | idle, typical, fsel 1 (stand-in) |
 | powerdown_current, fast, 85 C | at most 5 uA | 3.30 uA (VDDA draws 9.4 uA) | powerdown, fast (signoff sim) |
 | ota_phase_margin | at least 60 deg | 88.7 deg, worst of 12 runs (3 corners, fsel 0 and 1, gsel 0 and 3) | ota_loop, all corners |
 | gmc_phase_margin | at least 60 deg | 72.0 deg, worst of 6 runs (fast, fsel 1) | gmc_loop, all corners |
@@ -62,7 +62,7 @@ The MIM is mostly bulk decoupling in the rail (2.74 mm2) and the divider (1.47 m
 
 ## Where the channel stands
 
-On the stand-in the channel runs through enable and switches with the loop closed. At typical its 1 kHz gain at half full scale is within 0.03 dB of 3, its DC gain at the highest gain code is within 0.09 dB, and idle power at 580 kHz is 6.1 mW. Delivering 320 mW at the slow corner and 85 C it reaches 83.7 % efficiency. The output stage does not yet hold its devices within 3.3 V at VDDH 4.8 V: Psw holds 5.0 to 5.3 V while switching, and the P-sense branch 5.3 V during enable at the fast corner. A new output stage with clamped cascode gates has been planned and reviewed once (doc/output_stage.md and the design review), and its review found faults that the plan must answer before it is built. At the slow corner and VDDH 2.7 V the high side does not switch. These rows stand in signoff/pending.
+On the stand-in the channel runs through enable and switches with the loop closed. At typical its 1 kHz gain at half full scale is within 0.03 dB of 3, its DC gain at the highest gain code is within 0.04 dB, and idle power at 580 kHz is 6.1 mW. Delivering 320 mW at the slow corner and 85 C it reaches 83.7 % efficiency. The output stage does not yet hold its devices within 3.3 V at VDDH 4.8 V: Psw holds 5.0 to 5.3 V while switching, and the P-sense branch 5.3 V during enable at the fast corner. A new output stage with clamped cascode gates has been planned and reviewed once (doc/output_stage.md and the design review), and its review found faults that the plan must answer before it is built. At the slow corner and VDDH 2.7 V the high side does not switch. These rows stand in signoff/pending.
 
 ## Setting up and running
 
@@ -75,7 +75,7 @@ make channel   # installs the Python packages, builds the limited PSP, runs the 
 make test      # installs the Python packages, builds the limited PSP and runs the tests
 ```
 
-`make signoff` runs the whole sign-off configuration, and `make bench BENCH=ota_loop CORNER=slow` runs one bench at one corner. `make channel-runs` runs every channel run of benches/channel_runs.txt on the stand-in (about 30 h of CPU) and `make record` writes their table to doc/channel-runs.md. `make sine` runs the 1 kHz deck alone. CI (.ci/run) runs the tests, then `signoff run` on every configuration under signoff/ beside one stand-in channel run (gain at typical), prints that run's figures and then signoff/pending.
+`make signoff` runs the whole sign-off configuration, and `make bench BENCH=ota_loop CORNER=slow` runs one bench at one corner. `make channel-runs` runs every channel run of benches/channel_runs.txt on the stand-in (about 30 h of CPU) and `make record` writes their table to doc/channel-runs.md. `make sine` runs the 1 kHz deck alone. `make crossings` runs each block's shortest bench at the crossing corners of benches/crossings.toml and writes doc/crossings.md, and `make mismatch` runs the fixed-seed mismatch samples of the matched blocks into build/mismatch. CI (.ci/run) runs the tests, then `signoff run` on every configuration under signoff/ beside one stand-in channel run (gain at typical), prints that run's figures and then signoff/pending.
 
 ## The stand-in
 
@@ -111,10 +111,10 @@ Channel decks on the stand-in, CPU time of one run (each run on one core, so wal
 
 | Run | Simulated | CPU | CPU per simulated us |
 |---|---|---|---|
-| gain, typical, 150 kHz | 279 us | 2,890 s | 10.4 s |
+| gain, typical, 150 kHz | 279 us | 2,745 s | 9.8 s |
 | idle, typical, 580 kHz | 139 us | 2,660 s | 19 s |
 | stress, fast | 165 us | 1,630 s | 9.9 s |
 | efficiency, slow, 85 C | 1,120 us | 9,240 s | 8.3 s |
 | period, typical | 97 us | 840 s | 8.7 s |
 | sine, typical | 1,120 us | 11,290 s | 10.1 s |
-The 580 kHz run costs twice as much per microsecond because it has four times the edges. CI's `signoff run` takes about 38 min on 8 cores, most of it in channel decks that die or meet their time-outs on the kit's build, and the stand-in gain run beside it about 48 min.
+The 580 kHz run costs twice as much per microsecond because it has four times the edges. On a fresh clone with an empty HOME, the whole of .ci/run took 50 min on 8 cores: the tests about 2 min, `signoff run` about 17 min (its channel decks stop within 40 us on the kit's build), and the stand-in gain run beside it 46 min.

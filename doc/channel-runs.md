@@ -9,6 +9,7 @@ beside their conditions.
 |---|---|---|---|---|---|---|---|
 | efficiency | slow | fsel 0, temp 85, vddh 3.6 (gear, limitlog 4 V) | efficiency_pct 83.7, pout_mw 320.4 | ran | 9244 | 1120.0 | 30f96ee cells with the channel decks of f9fedc6 |
 | gain | typical | corner default | error_db -0.08642 | ran | 2890 | 279.3 | 30f96ee cells with the channel decks of f9fedc6 |
+| gain | typical | corner default | error_db -0.03679 | ran | 2745 | 279.3 | 3c1b27d8961c |
 | gain | typical | corner default (gear, limitlog 4 V) |  | failed: timestep too small at 81.2 us (1.25e-20 s), at a decision edge of comparator A; no figure | 709 |  | 30f96ee cells with the channel decks of f9fedc6 |
 | gain | typical | corner default (trap, limitlog 1 V) | error_db -0.05033 | ran | 2736 | 279.3 | 30f96ee cells with the channel decks of f9fedc6 |
 | gain | typical | corner default (trap, limitlog 4 V) | error_db -0.05685 | ran | 2393 | 279.3 | 30f96ee cells with the channel decks of f9fedc6 |
