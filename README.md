@@ -79,7 +79,7 @@ make test      # installs the Python packages, builds the limited PSP and runs t
 
 ## The stand-in
 
-`make psp` copies the kit's PSP 103 Verilog-A source into build/, applies models/psp103_limit.patch (limitlog with a 1 V bound on every terminal voltage) and compiles it with OpenVAF. `python3 -m awabridge.standin BENCH --corner C [--at vddh=4.8,fsel=1]` writes the deck as the sign-off configuration defines it (corner libraries, options, temperature, parameters, the listed cells and the bench deck) and runs it in ngspice with the limited build in place of the kit's. Its result goes to build/standin/BENCH/TAG/result.json. A test runs three block benches (a DC sweep, an operating point with AC, and a carrier transient) on both builds and checks that they agree within 0.01 %. The channel decks run at reltol 1e-3 with KLU, gear integration and a 10 ns maximum step, and save only what they measure.
+`make psp` copies the kit's PSP 103 Verilog-A source into build/, applies models/psp103_limit.patch (limitlog with a 1 V bound on every terminal voltage) and compiles it with OpenVAF. `python3 -m awabridge.standin BENCH --corner C [--at vddh=4.8,fsel=1]` writes the deck as the sign-off configuration defines it (corner libraries, options, temperature, parameters, the listed cells and the bench deck) and runs it in ngspice with the limited build in place of the kit's. Its result goes to build/standin/BENCH/TAG/result.json. A test runs three block benches (a DC sweep, an operating point with AC, and a carrier transient) on both builds and checks that they agree within 0.01 to 0.1 %. The channel decks run at reltol 1e-3 with KLU, gear integration and a 10 ns maximum step, and save only what they measure.
 
 ## Layout of the project
 
