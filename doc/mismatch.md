@@ -32,25 +32,27 @@ Those four are magnitudes, so the loop model should take the signed figures in t
 
 | Figure | Typical mean | Typical sigma | Slow mean | Slow sigma | Fast mean | Fast sigma | Samples (typical/slow/fast) |
 |---|---|---|---|---|---|---|---|
-| `delay_low_ns` | 15.9 | 1.19 | 18.31 | 1.47 | 14.21 | 1.23 | 13/9/12 |
-| `delay_high_ns` | 15.61 | 1.05 | 18.07 | 1.53 | 13.98 | 0.902 | 13/9/12 |
-| `match_ns` | 3.373 | 1.36 | 4.278 | 1.72 | 3.875 | 1.64 | 13/9/12 |
-| `offset_mv` | 21.46 | 6.75 | 20.41 | 5.87 | 25.38 | 6.55 | 13/9/12 |
+| `delay_low_ns` | 15.9 | 1.19 | 17.9 | 1.4 | 14.27 | 1.19 | 13/13/13 |
+| `delay_high_ns` | 15.61 | 1.05 | 17.6 | 1.45 | 13.97 | 0.864 | 13/13/13 |
+| `match_ns` | 3.373 | 1.36 | 3.506 | 1.9 | 3.869 | 1.57 | 13/13/13 |
+| `offset_mv` | 21.46 | 6.75 | 19.67 | 7.23 | 26.14 | 6.85 | 13/13/13 |
 
 | Figure | Typical mean | Typical sigma | Slow mean | Slow sigma | Fast mean | Fast sigma | Samples (typical/slow/fast) |
 |---|---|---|---|---|---|---|---|
-| `skew_low_rise_ns` | -1.995 | 2.02 | -1.273 | 3.21 | -2.865 | 1.98 | 13/9/12 |
-| `skew_low_fall_ns` | 2.847 | 2.28 | 2.365 | 3.4 | 3.783 | 2 | 15/10/14 |
-| `skew_high_rise_ns` | -1.197 | 2.01 | -0.4308 | 3.37 | -1.979 | 1.84 | 13/9/12 |
-| `skew_high_fall_ns` | 1.901 | 2.15 | 1.332 | 3.23 | 2.807 | 1.88 | 15/10/14 |
-| `trip_high_a_mv` | -1.833 | 14.1 | -1.562 | 17.8 | -0.2453 | 13.3 | 15/10/14 |
-| `trip_low_a_mv` | 1.686 | 14.7 | 1.472 | 18.5 | 3.455 | 13.9 | 15/10/14 |
-| `trip_high_b_mv` | -16.5 | 14.7 | -10.09 | 16.5 | -20.02 | 12.1 | 15/10/13 |
-| `trip_low_b_mv` | -18.5 | 13.3 | -13.89 | 17.1 | -24.41 | 12.6 | 14/10/13 |
+| `skew_low_rise_ns` | -1.995 | 2.02 | -1.332 | 2.68 | -2.937 | 1.91 | 13/13/13 |
+| `skew_low_fall_ns` | 2.847 | 2.28 | 2.285 | 2.87 | 3.755 | 1.93 | 15/15/15 |
+| `skew_high_rise_ns` | -1.197 | 2.01 | -0.4565 | 2.79 | -2.011 | 1.77 | 13/13/13 |
+| `skew_high_fall_ns` | 1.901 | 2.15 | 1.29 | 2.73 | 2.783 | 1.81 | 15/15/15 |
+| `trip_high_a_mv` | -1.833 | 14.1 | -3.909 | 15.2 | -1.174 | 13.4 | 15/15/15 |
+| `trip_low_a_mv` | 1.686 | 14.7 | -1.036 | 15.9 | 2.479 | 13.9 | 15/15/15 |
+| `trip_high_b_mv` | -16.5 | 14.7 | -12.68 | 16.1 | -20.76 | 11.9 | 15/15/14 |
+| `trip_low_b_mv` | -18.5 | 13.3 | -16.66 | 16.7 | -25.18 | 12.4 | 14/15/14 |
 
-The trip shifts spread by about 15 mV, which is close to the 20 mV overdrive of the bench's steps. Where a trip shift exceeds 20 mV against a step, that edge does not switch until the next 0.3 V step 1 us later, and the bench reports a delay near 1000 ns. Where it exceeds 50 mV, the ramp never crosses it and the measure fails, which voids the whole run. The samples column counts only the samples in which a figure was measured properly, and the printed figures are counted only where all four trip shifts and all eight delays were. At the slow corner only samples 1 to 10 and at the fast corner samples 1 to 14 had finished when these tables were made, so those columns hold fewer samples. Samples 3 and 13 at typical and fast and sample 3 at slow had an edge that missed the 20 mV step and are left out of the delay figures. Leaving these samples out makes the sigma of the trip shifts of B read low.
+The trip shifts spread by about 15 mV, which is close to the 20 mV overdrive of the bench's steps. Where a trip shift exceeds 20 mV against a step, that edge does not switch until the next 0.3 V step 1 us later, and the bench reports a delay near 1000 ns. Where it exceeds 50 mV, the ramp never crosses it and the measure fails, which voids the whole run. The samples column counts only the samples in which a figure was measured properly, and the printed figures are counted only where all four trip shifts and all eight delays were. Samples 3 and 13 are affected at every corner, because a sample draws the same deviations at each corner. In both, B trips 38 to 50 mV low, so its rising edges miss the 20 mV steps and are left out of the delay figures. In sample 3 at typical and fast, B's low-end trip also lies beyond the ramp, so signoff counts that run as failed. Leaving these samples out makes the sigma of the trip shifts of B read low.
 
-The means are not zero. B trips about 17 mV low at both ends in every corner while A stays within a few millivolts, and the rising and falling skews have opposite signs. Part of this comes from the bench, which sets the two feedforward inputs of A and B 0.2 V apart with opposite signs and relies on the feedforward pair having exactly half the gain of the main pair.
+Note that the steps are placed 20 mV from the nominal level, not from each instance's own trip point, so an instance that trips early sees more overdrive and switches faster. Much of the spread of the skews comes from the trip shifts in this way, and the loop model should not add the two as independent.
+
+The means are not zero. B trips 13 to 25 mV low at both ends in every corner while A stays within 4 mV, and the rising and falling skews have opposite signs. Part of this comes from the bench, which sets the two feedforward inputs of A and B 0.2 V apart with opposite signs and relies on the feedforward pair having exactly half the gain of the main pair.
 
 ## OTA input offset
 
