@@ -74,6 +74,27 @@ isolated-nmos:
 	@test -s $(ISOLATED)/isolated_nmos.gds || { echo "Magic wrote no GDS; see $(ISOLATED)/magic.log"; exit 1; }
 	$(SIGNOFF) extract tests/cases/isolated_nmos/isolated_nmos.toml isolated_nmos -j 1 --out $(ISOLATED)/signoff --to $(ISOLATED)/extracted
 
+# Output stack of the half-bridge: Magic draws it from layout/halfbridge.tcl, then signoff extracts and matches the stack cell
+LAYOUT = build/layout
+.PHONY: layout layout-drc
+layout:
+	@command -v magic >/dev/null || { echo "magic is missing"; exit 1; }
+	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is missing"; exit 1; }
+	rm -rf $(LAYOUT)
+	mkdir -p $(LAYOUT)
+	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/layout/halfbridge.tcl < /dev/null > magic.log 2>&1
+	@test -s $(LAYOUT)/halfbridge.gds || { echo "Magic wrote no GDS; see $(LAYOUT)/magic.log"; exit 1; }
+	$(SIGNOFF) extract tests/cases/stack/stack.toml stack -D build=$(LAYOUT) -j 1 --out $(LAYOUT)/signoff --to $(LAYOUT)/extracted
+
+# The kit's KLayout deck on one thread, without the density rules of a finished chip (about 4 minutes)
+DRC_DECK = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+layout-drc:
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set"; exit 1; }
+	@test -s $(LAYOUT)/halfbridge.gds || { echo "$(LAYOUT)/halfbridge.gds is missing; run make layout"; exit 1; }
+	rm -rf $(LAYOUT)/drc
+	$(PYTHON_EXE) $(DRC_DECK) --path=$(abspath $(LAYOUT)/halfbridge.gds) --topcell=halfbridge --run_dir=$(abspath $(LAYOUT)/drc) \
+	  --mp=1 --density_thr=1 --no_density
+
 # Mismatch of the matched blocks, fixed-seed samples at each corner into build/mismatch
 # The comparator bench takes several minutes a sample, so it gets 15 samples and the others 30.
 MISMATCH = build/mismatch
