@@ -16,7 +16,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "awabridge.toml"
 LIMITED = ROOT / "build" / "osdi" / "psp103.osdi"
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+# .meas lines may trail the value with where it was taken (at=, from= and to=, targ= and trig=).
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+                    r"(?:\s+(?:at|from|to|targ|trig)=\s*[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)*\s*$")
 FAILURE = re.compile(
     r"(?im)^\s*error\b|timestep too small|simulation\(s\) aborted|no such vector|doAnalyses:|"
     r"measure .* failed|could not find a valid modelname|^\s*fatal\b|^\s*\w+\s*=\s*[-+]?(nan|inf)\b"

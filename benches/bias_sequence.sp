@@ -11,7 +11,7 @@ Rref ibias 0 10Meg
 Ven en_s 0 pwl(0 0 10u 0 10.1u {vdd} 80u {vdd} 80.1u 0)
 Ren en_s en 1k
 
-Xdut ibias en ota gmc car cmpa cmpb rail bon run vdda 0 bias
+Xdut ibias en ota gmc car cmpa cmpb rail hba hbb bon run vdda 0 bias
 
 * receiving diodes behind ammeters
 Vmota ota ota_d 0
@@ -26,6 +26,10 @@ Vmcmpb cmpb cmpb_d 0
 XLcmpb cmpb_d cmpb_d 0 0 sg13_hv_nmos w=4u l=2u ng=1
 Vmrail rail rail_d 0
 XLrail rail_d rail_d 0 0 sg13_hv_nmos w=4u l=2u ng=1
+Vmhba hba hba_d 0
+XLhba hba_d hba_d 0 0 sg13_hv_nmos w=4u l=2u ng=1
+Vmhbb hbb hbb_d 0
+XLhbb hbb_d hbb_d 0 0 sg13_hv_nmos w=4u l=2u ng=1
 
 * logic loads: rail switches on bon, two half-bridges on run
 Cbon bon 0 1p
@@ -48,6 +52,8 @@ meas tran i_car avg i(vmcar) from=60u to=75u
 meas tran i_cmpa avg i(vmcmpa) from=60u to=75u
 meas tran i_cmpb avg i(vmcmpb) from=60u to=75u
 meas tran i_rail avg i(vmrail) from=60u to=75u
+meas tran i_hba avg i(vmhba) from=60u to=75u
+meas tran i_hbb avg i(vmhbb) from=60u to=75u
 meas tran i_dda_on avg i(vdda) from=60u to=75u
 meas tran i_dda_pd avg i(vdda) from=140u to=160u
 meas tran i_out_pd avg i(vmota) from=140u to=160u
@@ -73,13 +79,17 @@ let ib_car_ua = 1e6*i_car
 let ib_cmpa_ua = 1e6*i_cmpa
 let ib_cmpb_ua = 1e6*i_cmpb
 let ib_rail_ua = 1e6*i_rail
+let ib_hba_ua = 1e6*i_hba
+let ib_hbb_ua = 1e6*i_hbb
 echo "ib_ota_ua = $&ib_ota_ua"
 echo "ib_gmc_ua = $&ib_gmc_ua"
 echo "ib_car_ua = $&ib_car_ua"
 echo "ib_cmpa_ua = $&ib_cmpa_ua"
 echo "ib_cmpb_ua = $&ib_cmpb_ua"
 echo "ib_rail_ua = $&ib_rail_ua"
-let own_ua = -1e6*i_dda_on - ib_ota_ua - ib_gmc_ua - ib_car_ua - ib_cmpa_ua - ib_cmpb_ua - ib_rail_ua
+echo "ib_hba_ua = $&ib_hba_ua"
+echo "ib_hbb_ua = $&ib_hbb_ua"
+let own_ua = -1e6*i_dda_on - ib_ota_ua - ib_gmc_ua - ib_car_ua - ib_cmpa_ua - ib_cmpb_ua - ib_rail_ua - ib_hba_ua - ib_hbb_ua
 echo "ivdda_own_ua = $&own_ua"
 let ivdda_pd_ua = -1e6*i_dda_pd
 echo "ivdda_pd_ua = $&ivdda_pd_ua"

@@ -1,24 +1,22 @@
 * divider: levels, current, battery step and edge charge
-* A sweeps the battery, B takes the edge charge at {vddh}, C sees the 4.4 to 4.8 V step.
+* A sweeps the battery, B carries the cascode-gate holds of both half-bridges at {vddh}, C sees the 4.4 to 4.8 V step.
 
 * A: static levels
 Vsa vddh_a 0 dc {vddh}
 Xa a_vcn a_vcp vddh_a 0 divider
 
-* B: two half-bridges, 20 pC each per carrier edge, in phase
+* B: the holds of both half-bridges, 4 Meg from each cascode gate, while the gates swing with the edges
+* The gates swing about 1 V either side of their references at the carrier rate (output stage plan).
 Vsb vbat_b 0 dc {vddh}
 Rsb vbat_b vddh_b 0.05
 Cbb vddh_b 0 10u
 Xb b_vcn b_vcp vddh_b 0 divider
-Vkick kick 0 pulse(0 2 5u 5n 5n 3.33u 6.67u)
-Rkn1 kick kn1 100
-Ckn1 kn1 b_vcn 10p
-Rkn2 kick kn2 100
-Ckn2 kn2 b_vcn 10p
-Rkp1 kick kp1 100
-Ckp1 kp1 b_vcp 10p
-Rkp2 kick kp2 100
-Ckp2 kp2 b_vcp 10p
+Vgn gate_n 0 pulse({vdd-0.9} {vdd+1.1} 5u 5n 5n 3.33u 6.67u)
+Vgp gate_p 0 pulse({vddh-3.55} {vddh-1.55} 5u 5n 5n 3.33u 6.67u)
+Rhn1 gate_n b_vcn 4Meg
+Rhn2 gate_n b_vcn 4Meg
+Rhp1 gate_p b_vcp 4Meg
+Rhp2 gate_p b_vcp 4Meg
 
 * C: battery step with 10 us edges
 Vsc vbat_c 0 pwl(0 4.4 20u 4.4 30u 4.8)

@@ -8,6 +8,9 @@ vinp inp_src 0 1.325
 vinn inn_src 0 1.325
 ven en_src 0 0
 
+* One phase, power-down, for the stress bench that reads the same run
+vphase phase 0 1
+
 .tran 100n 60u 0 200n
 .meas tran ibattery avg i(vbat) from=40u to=60u
 .meas tran ianalog avg i(vana) from=40u to=60u

@@ -42,16 +42,16 @@ Sd2 gate2 vfl drv 0 swon
 Su2 gate2 vddh drvn 0 swup
 Cg2 gate2 vddh 49p
 
-* restore-switch charge on the cascode levels, 35 pC per edge from each half-bridge
+* mid-node clamp gates on the two levels, about 10 pC per edge from each half-bridge
 Vkick kick 0 pulse(0 1 40u 5n 5n 0.857u 1.724u)
 Rkn1 kick kn1 100
-Ckn1 kn1 vcn 35p
+Ckn1 kn1 vcn 10p
 Rkn2 kick kn2 100
-Ckn2 kn2 vcn 35p
+Ckn2 kn2 vcn 10p
 Rkp1 kick kp1 100
-Ckp1 kp1 vcp 35p
+Ckp1 kp1 vcp 10p
 Rkp2 kick kp2 100
-Ckp2 kp2 vcp 35p
+Ckp2 kp2 vcp 10p
 
 * The operating point fails at the slow corner without a shunt on the floating power-down nodes.
 * 1 T per node adds well under 1 nA to the power-down current.

@@ -9,9 +9,10 @@ vcpoff vcp_off 0 {vddh/2-0.5}
 vin in_src 0 pwl(0 0 2u 0 2.002u {vdd})
 rin in_src in 1k
 vrun run 0 pwl(0 0 0.2u 0 0.202u {vdd})
+iib vdda ib 10u
 vbon bon 0 {vdd}
 
-xdut in run bon out vfl vcn_on vcp_on vcn_off vcp_off vdda 0 vddh 0 halfbridge
+xdut in run bon out ib vfl vcn_on vcp_on vcn_off vcp_off vdda 0 vddh 0 halfbridge
 
 * 0.37 A into the output while the N stack is on, then out of it while the P stack is on
 iforce 0 out pwl(0 0.37 2u 0.37 2.05u -0.37)

@@ -8,9 +8,10 @@ vcnon vcn_on 0 {0.83*vdd}
 vcpon vcp_on 0 {max(vddh-0.83*vdd, 0)}
 vin in 0 0
 vrun run 0 0
+iib vdda ib 10u
 vbon bon 0 0
 
-xdut in run bon out vfl vcn_on vcp_on vcn_off vcp_off vdda 0 vddh 0 halfbridge
+xdut in run bon out ib vfl vcn_on vcp_on vcn_off vcp_off vdda 0 vddh 0 halfbridge
 
 iforce out 0 0
 .dc iforce -0.37 0.37 0.37

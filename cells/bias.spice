@@ -1,5 +1,5 @@
 * Bias mirror and enable sequencer
-.subckt bias ibias en ib_ota ib_gmc ib_car ib_cmpa ib_cmpb ib_rail bon run vdda vssa
+.subckt bias ibias en ib_ota ib_gmc ib_car ib_cmpa ib_cmpb ib_rail ib_hba ib_hbb bon run vdda vssa
 
 * reference diode
 XMref ibias ibias vssa vssa sg13_hv_nmos w=4u l=4u ng=1 $ about 1.0 V at 10 uA, long for matching
@@ -32,6 +32,10 @@ XMo5 x5 pg vdda vdda sg13_hv_pmos w=8u l=2u ng=1 $ 10 uA source
 XMo5c ib_cmpb pc x5 vdda sg13_hv_pmos w=8u l=1u ng=1 $ cascode
 XMo6 x6 pg vdda vdda sg13_hv_pmos w=8u l=2u ng=1 $ 10 uA source
 XMo6c ib_rail pc x6 vdda sg13_hv_pmos w=8u l=1u ng=1 $ cascode
+XMo7 x7 pg vdda vdda sg13_hv_pmos w=8u l=2u ng=1 $ 10 uA source
+XMo7c ib_hba pc x7 vdda sg13_hv_pmos w=8u l=1u ng=1 $ cascode
+XMo8 x8 pg vdda vdda sg13_hv_pmos w=8u l=2u ng=1 $ 10 uA source
+XMo8c ib_hbb pc x8 vdda sg13_hv_pmos w=8u l=1u ng=1 $ cascode
 
 * enable input buffer
 XMi1n enb en vssa vssa sg13_hv_nmos w=1u l=0.6u ng=1 $ minimum logic

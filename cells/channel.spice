@@ -2,7 +2,7 @@
 .subckt channel inp inn outp outn en fsel g1 g0 ibias vddh vssh vdda vssa
 
 * Bias, supplies and cascode levels
-xbias ibias en ib_ota ib_gmc ib_car ib_cmpa ib_cmpb ib_rail bon run vdda vssa bias
+xbias ibias en ib_ota ib_gmc ib_car ib_cmpa ib_cmpb ib_rail ib_hba ib_hbb bon run vdda vssa bias
 xdivider vcn_off vcp_off vddh vssh divider
 xrail ib_rail bon vfl vcn_on vcp_on vdda vssa vddh vssh rail
 
@@ -17,8 +17,8 @@ xcompa o2p tri o1p o1n pwm_a ib_cmpa vdda vssa comparator
 xcompb o2n tri o1n o1p pwm_b ib_cmpb vdda vssa comparator
 
 * Bridge
-xbridgea pwm_a run bon out_a vfl vcn_on vcp_on vcn_off vcp_off vdda vssa vddh_a vssh_a halfbridge
-xbridgeb pwm_b run bon out_b vfl vcn_on vcp_on vcn_off vcp_off vdda vssa vddh_b vssh_b halfbridge
+xbridgea pwm_a run bon out_a ib_hba vfl vcn_on vcp_on vcn_off vcp_off vdda vssa vddh_a vssh_a halfbridge
+xbridgeb pwm_b run bon out_b ib_hbb vfl vcn_on vcp_on vcn_off vcp_off vdda vssa vddh_b vssh_b halfbridge
 
 * Routing resistance of the power paths, estimated
 * Magic extracts capacitance only, so each power path keeps 30 mohm here.

@@ -22,9 +22,10 @@ Xrb4 nb3 nb4 vssh rppd w=0.5u l=510u
 Xrb5 nb4 vssh vssh rppd w=0.5u l=510u
 
 * decoupling split 1:1 to follow the string ratio
-* Each tap moves by half of any battery step, so equal caps to both rails keep it on its level.
-Xcnt vddh vcn_off cap_cmim w=600u l=600u $ 540 pF, 40 pC edge charge within 50 mV with the lower half
-Xcnb vcn_off vssh cap_cmim w=600u l=600u $ 540 pF
-Xcpt vddh vcp_off cap_cmim w=600u l=600u $ 540 pF
-Xcpb vcp_off vssh cap_cmim w=600u l=600u $ 540 pF
+* Each tap moves by half of any battery step, so equal caps to both rails keep it on its level. The taps
+* carry no edge charge since the half-bridges hold their cascode gates actively; they only feed 4 Meg holds.
+Xcnt vddh vcn_off cap_cmim w=258u l=258u $ 100 pF, 200 pF in all, holds the tap within 10 mV against the 4 Meg holds
+Xcnb vcn_off vssh cap_cmim w=258u l=258u $ 100 pF, 200 pF in all, holds the tap within 10 mV against the 4 Meg holds
+Xcpt vddh vcp_off cap_cmim w=258u l=258u $ 100 pF, 200 pF in all, holds the tap within 10 mV against the 4 Meg holds
+Xcpb vcp_off vssh cap_cmim w=258u l=258u $ 100 pF, 200 pF in all, holds the tap within 10 mV against the 4 Meg holds
 .ends divider

@@ -63,8 +63,8 @@ XMqoff q qg vdda vdda sg13_hv_pmos w=20u l=0.5u ng=2 $ parks the return at VDDA 
 XMm1off m1 bon vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 $ leakage only
 XMm2off m2 bon vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 $ leakage only
 
-* vcp_on = VDDH - 2.2 V
-Xrb vddh b vssh rppd w=0.5u l=911u $ 474 k at 4.6 uA
+* vcp_on = VDDH - 2.0 V, the gate of the Y clamps
+Xrb vddh b vssh rppd w=0.5u l=828u $ 431 k at 4.6 uA
 Xcb vddh b cap_cmim w=45u l=45u $ 3 pF, as for a
 XMrp gp gp b b sg13_hv_pmos w=25u l=0.5u ng=5 $ replica at half the idle current
 Xrgp vcp_on gp vssh rppd w=0.5u l=3850u $ 2 Meg, holds the gate when idle
@@ -76,16 +76,16 @@ XMpc2 q gc2 m2 m2 sg13_hv_pmos w=50u l=0.5u ng=5 $ cascode
 Xrc2 vcp_on gc2 vssh rppd w=0.5u l=1000u $ 520 k
 XMrpp vddh vfl rpp vddh sg13_hv_pmos w=4u l=0.5u ng=1 $ open in power-down, where VFL sits at VDDH, so vcp_on does not pull on the divider through the half-bridges
 Xrpp rpp vcp_on vssh rppd w=0.5u l=423u $ 220 k, 10 uA idle current
-Xcpo vddh vcp_on cap_cmim w=820u l=820u $ 1 nF, 70 pC edge within 70 mV
+Xcpo vddh vcp_on cap_cmim w=316u l=316u $ 150 pF, the Y-clamp gates of both half-bridges take a few pC an edge
 
-* vcn_on = 0.83 VDDA
-Xrn1 vdda r1 vssa rppd w=0.5u l=346u $ 180 k
+* vcn_on = 0.68 VDDA, the gate of the X clamps
+Xrn1 vdda r1 vssa rppd w=0.5u l=504u $ 262 k
 XMrn gn gn r1 r1 sg13_hv_pmos w=10u l=0.5u ng=1 $ replica at 2.5 uA
-Xrn2 gn nn vssa rppd w=0.5u l=1230u $ 640 k
+Xrn2 gn nn vssa rppd w=0.5u l=1073u $ 558 k
 XMn nn bon vssa vssa sg13_hv_nmos w=1u l=0.6u ng=1 $ string off in power-down
 XMgnoff gn bon vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 $ holds the follower off in power-down
 Xcgn vdda gn cap_cmim w=58u l=58u $ 5 pF, gn follows fast VDDA steps as r1 does
 XMfn vssh gn vcn_on vcn_on sg13_hv_pmos w=40u l=0.5u ng=4 $ follower at 10 uA idle
 Xrpn vdda vcn_on vssa rppd w=0.5u l=87u $ 45 k, 10 uA idle current
-Xcno vcn_on vssh cap_cmim w=820u l=820u $ 1 nF, 70 pC edge within 70 mV
+Xcno vcn_on vssh cap_cmim w=316u l=316u $ 150 pF, the X-clamp gates of both half-bridges take a few pC an edge
 .ends rail

@@ -128,25 +128,26 @@ reading showed. A row whose fix is not built yet names the pending row that hold
        step. On the falling edge vcp falls to -0.2 V and Psw holds 4.8 to 5.0 V. On the rising edge the output
        overshoots to 6.0 to 6.4 V and Nsw holds 3.6 to 4.0 V.
      - high
-     - Planned: each cascode gate is held by an active clamp around the level of its state, the output slope is
-       limited by cross capacitors from the predriver outputs to the switch drains, and the mid nodes are bounded.
-       The changed stage is reviewed before it is built.
-     - pending (stress row, half-bridge bench at 4.8 V every corner)
+     - Built after two more plan reviews (C, D and E rows): each cascode gate is driven by a class-AB follower
+       pair whose gates ride the output and the switch requests and settle to references, slope capacitors from
+       the output to the switch gates, hold-offs, and mid-node clamps. Attempts and their figures are in the
+       note on output-stage attempts.
+     - halfbridge_stress at 4.8 V, every corner (stand-in); pending (stress row)
    * - F2
      - Power-down above VDDH 3.3 V. VFL sits at VDDH while the level shifter's pull-downs hold ls4 at 0 V, so the
        latch cascode holds the whole battery (4.8 V gate-drain). The P-sense branch does the same.
      - high
-     - Planned: both level-shifter pull-downs and the P-sense branch are gated by bon, and their nodes are parked
-       at VDDH while bon is low.
-     - pending (stress row, enable phase; power-down deck)
+     - The level-shifter pull-downs and the P-sense return are enabled by run (with a 1 us hold after it
+       falls), ls1, ls2 and ps3 are parked at VDDA and ps1 at VDDH while they are off.
+     - powerdown_stress (fast, 4.8 V, stand-in); halfbridge_stress, enable phase
    * - F3
      - VDDH 4.8 V with the N stack on. The restore switch to vcn_off has its gate at VDDA only, below its own
        source, so it passes 15 to 55 uA into a divider that carries 1.5 uA, and the divider taps sit where the
        leakage puts them.
      - high
-     - Planned: each restore switch is driven from a level of its own source's domain, or the clamps of F1 set the
-       levels. The divider bench is loaded with both real half-bridges.
-     - pending (divider bench with real loads, taps within 50 mV)
+     - The restore switches are gone. The divider only holds each cascode gate through 4 Meg in power-down, and
+       its bench carries those holds from both half-bridges while the gates swing.
+     - divider bench (load B); pending (powerdown-divider-levels)
    * - F4
      - Eight NMOS of each half-bridge have their bulk on VFL or vcp. Magic has not yet shown an isolated p-well
        that it draws, extracts and matches.
@@ -159,9 +160,9 @@ reading showed. A row whose fix is not built yet names the pending row that hold
      - The half-bridge bench fed its cascode levels and VFL from ideal sources, and the other block benches
        loaded their outputs with fixed capacitors or ideal switches. That hid F1 and F3.
      - high
-     - Planned: every block bench loads its block with its real next stage and feeds it from its real
-       neighbours.
-     - pending (block benches)
+     - The half-bridge bench now drives both half-bridges from the real bias, divider and rail into the speaker,
+       and the divider and rail benches carry the new loads. The stack and vf benches still use ideal levels.
+     - halfbridge bench; pending (bench-neighbours)
    * - F6
      - Channel at typical, 150 kHz. The kit's compiled PSP has no Newton limiting, so one iterate can run away to
        NaN, and 12 of 14 long runs died. A 1.12 ms run costs hours even when it runs.
@@ -184,14 +185,17 @@ reading showed. A row whose fix is not built yet names the pending row that hold
      - The cells hold 4.5 mm2 of cap_cmim, mostly bulk decoupling in the rail and the divider.
      - medium
      - The README has an area table made from the cells (python3 -m awabridge.area): 4.58 mm2 of MIM, 4.2 mm2
-       of it in the rail and the divider. Planned: active gate drive and buffered levels replace bulk decoupling.
-     - area table in the README; pending (MIM area)
+       of it in the rail and the divider. With the active gate drive the divider's decoupling fell from 2.16 nF
+       to 400 pF and the rail's cascode levels from 1 nF to 150 pF each, while the half-bridges gained 400 pF
+       each. VFL's 2 nF remains.
+     - area table in the README; pending (mim-area)
    * - F9
      - Channel at the slow corner, VDDH 2.7 V, -40 C. VFL sits at its 0.87 V floor, which leaves 1.8 V for the
        high-side latch and predriver, and the high side never switches.
      - high
-     - Planned: VFL falls to VSSH at low battery, or the high side is sized for 1.8 V at -40 C.
-     - pending (half-bridge bench at 2.7 V, slow; gain row at the slow corner)
+     - The high side is sized for 1.8 V at -40 C: wider level-shifter cascodes, a latch whose PMOS beat its
+       NMOS, and a first P-predriver stage that trips above VFL + 0.9 V.
+     - halfbridge bench at 2.7 V, slow (stand-in); gain row at the slow corner (pending)
 
 Review of the clamped output stage plan
 ---------------------------------------
@@ -261,3 +265,175 @@ reviewed again before it is built.
      - Bias-fed references for the levels, coupling sized against the device capacitance, and the
        departure recorded in the plan.
      - pending (revised plan)
+
+Review of the output-referenced gate drive plan
+-----------------------------------------------
+
+The third plan (cascode gates as linear functions of the output and the switch states, slope capacitors,
+mid-node clamps) was given with the specification and the locked limits only to a reviewer who had no part
+in it. The reviewer worked the cases by hand and with single-device and stack runs of the kit's models, and
+reproduced the plan's stack figure with ideal gate functions (3.12 V). The faults concern how the functions
+are made. The drivers were then built as the output stage document now describes, and the rows give where
+each fault stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - N turning on with 0.37 A into the output, 4.8 V. A passive compensated divider cannot make VCN, because
+       its weights add to one and the constant needs a reference of 4.4 to 8 V. Bounded that way, VCN sags to
+       2.6 V and Ncasc holds 3.4 to 3.9 V.
+     - high
+     - The follower gates are capacitive nodes that return to replica references through 20 k between edges.
+       The edges ride on the reference, and a gate may go above VDDH during an edge.
+     - halfbridge_stress
+   * - D2
+     - P turning on with 0.37 A out of the output. The VCP pull-down cannot reach 0.8 to 1.2 V behind a
+       cascode gated at 0.7 V, and a VCP pull-up on VDDH would hold 3.5 to 4 V.
+     - high
+     - Pull-downs return to one NMOS drop above VSSH, the VCP pull-up runs from two PMOS drops below VDDH,
+       and the VCP reference sits 0.2 V below VFL. Pcasc still reaches 3.34 V at ss on the
+       one-half-bridge runs.
+     - halfbridge_stress; pending (stress row)
+   * - D3
+     - Soft falling edge, tt and ff. The slope capacitor pulls the gate of the switch that is off to -0.6 to
+       -1.0 V, overstressing its predriver, and lets the other switch conduct (0.1 to 0.2 A).
+     - high
+     - A hold-off path of about 3 ohm for each switch, closed once it is commanded off and its gate has left
+       the plateau. Still open: the P-gate sense trips on the plateau, so the N turn-on starts while the output
+       falls and the Nsw gate goes to -0.7 V at ss.
+     - halfbridge_stress; pending (stress row)
+   * - D4
+     - Idle power at 580 kHz, 3.6 V, tt. The 40 pF slope capacitors alone cost about 4.3 mW, and the dividers
+       another 1.3 to 5.7 mW.
+     - high
+     - Dividers sized at 32 pF plus the follower gate. The idle row on the stand-in measures the rest.
+     - idle row
+   * - D5
+     - Power-down at 4.8 V, ff. The Y clamp feeds the X clamp through both cascodes, 47 uA for the bridge.
+     - high
+     - Both clamps draw from the switched follower supplies, which open in power-down.
+     - powerdown row
+   * - D6
+     - Every edge. The accuracy asked of the buffers (0.15 V) contradicts the 15 ohm limit, and 20 uA of
+       quiescent current cannot hold either.
+     - medium
+     - The plan states the 15 ohm limit from the stack runs. Followers of 4 mm (NMOS) and 8 mm (PMOS) at
+       about 50 uA quiescent.
+     - stack_drive; halfbridge_stress
+   * - D7
+     - Every edge. The reference legs carry edge charge, which shifts the weights by up to 0.4 V.
+     - medium
+     - Each reference node has 30 pF to the rail it follows.
+     - halfbridge_stress
+   * - D8
+     - The single-device case given for the slope limit (2.4 A into X at 3 V/ns) did not reproduce with the
+       output above X from the start, where the current is capacitive (8 mA).
+     - low
+     - The plan now rests the slope on what the stack bench shows: X followed the output to 4.0 V at 2 V/ns
+       and stayed below 3.0 V at 0.9 V/ns.
+     - stack_drive
+   * - D9
+     - Whole battery range. The constants of the functions depend on VDDH, and the Psw gate swing shrinks
+       below 3.45 V.
+     - low
+     - References on VDDA and VFL, so each function is tied to its own rail, and the request copies are VDDA
+       logic with a fixed swing.
+     - halfbridge bench at 2.7 V (pending)
+   * - D10
+     - Thin margins (Nsw 3.25 V at ff, Y clamp gate-source 3.03 V at ss) and unstated well ties: the X clamp's
+       n-well on X would forward-bias to the substrate at -0.87 V.
+     - low
+     - The X clamp's n-well is on VDDA, the Y clamp's isolation is on VDDH, and the benches print every device.
+     - halfbridge_stress
+
+Review of the built output stage
+--------------------------------
+
+The stage as built (the output stage document and the half-bridge netlist) was given with the specification
+and the locked limits to a third reviewer who had no part in it. The reviewer simulated the half-bridge alone
+from ideal sources at the three corners, through steady switching, enable, disable and power-down. Steady
+switching of the stack held (3.28 V at most), and so did switching at VDDH 2.7 V at the slow corner. The
+faults are in the mode changes, the small devices around the stack and the power budgets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - Psw on at 4.8 V. The P-sense NMOS cascode holds VDDH less ps3, 3.3 to 3.42 V.
+     - high
+     - 100 k between ps2 and the cascode drops about 1 V above it.
+     - halfbridge_stress
+   * - E2
+     - Every P command at 4.8 V. The level-shifter NMOS cascodes overshoot to 3.25 to 3.57 V while the heavy
+       ls3 and ls4 lag the pull-downs.
+     - high
+     - Open: slower pull-down edges, less capacitance on ls3 and ls4, or two cascodes.
+     - pending (output-stage)
+   * - E3
+     - Enable at 4.8 V. The bon-gated P-sense return pulls ps2 to ground while VFL still sits at VDDH, and
+       xps_pc holds 4.8 V.
+     - high
+     - The return is enabled by run, with the level shifter.
+     - halfbridge_stress, enable phase
+   * - E4
+     - Enable at 4.8 V. The VCP networks, references and follower supplies come out of power-down near VDDH
+       and settle at 2.5 uA, so VCP reaches 4 V while the output is low (Pcasc 4.4 V) and sits 1.2 V high at
+       the first edges.
+     - high
+     - The network rail legs now return to VFL. Open: hold the VCP chain at its enabled levels in
+       power-down or precharge it at enable, and hold run until it has settled.
+     - pending (stress row, enable phase)
+   * - E5
+     - Disable at 4.8 V. VCP rises with VFL through the reference caps and the charged VCP pull-up supply
+       while the output is still low (Pcasc gate-drain 3.86 V).
+     - high
+     - Open: switch VCP to the divider level and discharge the follower supplies when bon falls.
+     - pending (stress row, disable phase)
+   * - E6
+     - Disable with current into the output. The pull-down return opens with bon, so VCN and X float up
+       (Nsw 3.76 V).
+     - high
+     - Open: keep the return closed until the coil current has decayed.
+     - pending (stress row, disable phase)
+   * - E7
+     - Idle at 580 kHz, 3.6 V, tt. The two half-bridges alone draw 10.5 mW, more than the channel's 10 mW.
+     - high
+     - Open: a switched-capacitance budget for the slope capacitors, gate networks, request drivers and
+       hold-off gates.
+     - pending (idle row)
+   * - E8
+     - Every falling edge. The 1 um pgb detector cannot drive the 6 mm Psw hold-off, so Psw conducts up to
+       134 mA while Nsw turns on (ff, 0.37 A).
+     - medium
+     - Two buffer stages after each detector, for the P and the N hold-off.
+     - halfbridge_stress
+   * - E9
+     - Power-down with 10 uA still in ib. The replica mirrors draw 8.7 uA per half-bridge.
+     - medium
+     - In the channel the bias block stops ib with bon, and the power-down deck draws 3.3 uA from VDDH.
+     - powerdown row
+   * - E10
+     - Margins under 0.12 V at 4.8 V before extraction (Psw, the Y clamp, the VCN pull-down, both cascodes).
+     - low
+     - Open: a schematic target of 3.1 V so that extraction has room.
+     - pending (stress row)
+   * - E11
+     - The plan's function and the netlist differ (the gates settle to their references, VCN peaks at 3.6 to
+       3.7 V rather than 4.04 V), some comments were wrong, and at 2.7 V the references sit outside the
+       follower supplies.
+     - low
+     - The document and the comments now describe the built drivers. At 2.7 V the stage still switches.
+     - halfbridge bench at 2.7 V, slow

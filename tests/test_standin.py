@@ -13,6 +13,14 @@ def test_figures_known_answer():
     assert standin.figures(log) == {"error_db": -0.125, "gain_vv": 2.957, "noise": 3.0}
 
 
+def test_meas_lines_with_their_window():
+    log = ("icoil_pos           =  2.008186e-01 from=  5.000000e-05 to=  5.333102e-05\n"
+           "out_max             =  3.619692e+00 at=  7.448588e-05\n"
+           "tr_out              =  6.677826e-06 targ=  5.224925e-05 trig=  4.557143e-05\n"
+           "late = 2 at= soon\n")
+    assert standin.figures(log) == {"icoil_pos": 0.2008186, "out_max": 3.619692, "tr_out": 6.677826e-06}
+
+
 @pytest.mark.parametrize("log", [
     "Error: Transient op failed, timestep too small\nerror_db = 0.1\n",
     "doAnalyses: TRAN:  Timestep too small; time = 6.6e-05\nerror_db = 0.1\n",

@@ -1,26 +1,26 @@
 # awabridge
 
-awabridge is a filterless class-D speaker driver IP in IHP SG13G2. One bridge-tied channel drives an 8 ohm speaker straight from a 2.7 to 4.8 V battery (VDDH) and a 2.65 V analog supply (VDDA), aiming at 300 mW with 75 % efficiency. It uses only the 3.3 V sg13_hv devices, rppd resistors and cap_cmim capacitors. The battery is above every device's rating, so each output switch sits under a cascode whose gate follows an always-on divider. Everything is hand-written SPICE, simulated in ngspice against the kit's models. The project needs the `signoff` command, its sign-off tool: only a last line of SIGNOFF PASS is signed off.
+awabridge is a filterless class-D speaker driver IP in IHP SG13G2. One bridge-tied channel drives an 8 ohm speaker straight from a 2.7 to 4.8 V battery (VDDH) and a 2.65 V analog supply (VDDA), aiming at 300 mW with 75 % efficiency. It uses only the 3.3 V sg13_hv devices, rppd resistors and cap_cmim capacitors. The battery is above every device's rating, so each output switch sits under a cascode. The cascode gates follow the output and the switch requests through active drivers while the channel runs, and an always-on divider holds them in power-down. Everything is hand-written SPICE, simulated in ngspice against the kit's models. The project needs the `signoff` command, its sign-off tool: only a last line of SIGNOFF PASS is signed off.
 
 ```
  INP,INN -Rin-+-[OTA + C1]--+-[gm-C + C2]--+- comparator A - level shift - BBM predrivers - half-bridge A -- OUTP -+
               |  1st integ. |  2nd integ.  +- comparator B - level shift - BBM predrivers - half-bridge B -- OUTN -+ 8 ohm
               |             +- feedforward +        ^ triangle carrier (150 or 580 kHz)                            + coil
               +----------------- Rfb from OUTP and OUTN -------------------------------------------------------------+
- bias (IBIAS 10 uA, enable sequence) . always-on divider . floating rail VFL . cascode gate restore per half-bridge
+ bias (IBIAS 10 uA, enable sequence) . always-on divider . floating rail VFL . cascode gate drivers per half-bridge
 ```
 
 ## Results
 
-Every figure is from the schematic (no block is drawn yet). Two kinds of run make them. `signoff run` on signoff/awabridge.toml runs every bench on the kit's PSP build, and that is what signs off. The channel decks die there within 1 to 40 us (the kit's compiled PSP has no Newton limiting), so they also run on the stand-in: the same deck at the same corner on a PSP build with Newton limiting, differing in nothing else (below). A row that is not met in `signoff run` stands in signoff/pending with its reason and, for the channel rows, the stand-in's figure.
+Every figure is from the schematic; of the layout only the half-bridge's output stack is drawn so far. Two kinds of run make them. `signoff run` on signoff/awabridge.toml runs every bench on the kit's PSP build, and that is what signs off. The channel decks die there within 1 to 40 us (the kit's compiled PSP has no Newton limiting), so they also run on the stand-in: the same deck at the same corner on a PSP build with Newton limiting, differing in nothing else (below). A row that is not met in `signoff run` stands in signoff/pending with its reason and, for the channel rows, the stand-in's figure.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| sine_typical, 1 kHz gain error at half full scale | within 0.5 dB | -0.025 dB (stand-in, plot in doc/sine_typical.png); signoff: the kit build stops at 18.4 us | sine, typical (stand-in) |
-| gain, DC gain error at +-50 % full scale | within 0.5 dB | -0.037 dB at typical, 150 kHz, VDDH 3.6 V, gain 3 (stand-in, CI); the other 23 runs not made yet; signoff: the kit build stops every run at 1.04 us | gain, typical (stand-in in CI) |
-| stress, largest device voltage at VDDH 4.8 V | 3.3 V | 5.29 V at slow (Vds of Psw while switching), 5.06 V at typical (Psw), 5.27 V at fast (Vds of the P-sense switch xps_sw during enable) (stand-in) | stress, every corner (stand-in) |
-| efficiency at 300 mW, slow, 85 C | at least 75 % | 83.7 % at 320 mW (stand-in, schematic half-bridge; the row asks for the extracted one) | efficiency, slow, 85 C, VDDH 3.6 V (stand-in) |
-| idle power, 580 kHz | at most 10 mW | 6.12 mW (stand-in); signoff: the kit build stops at 1.04 us | idle, typical, fsel 1 (stand-in) |
+| sine_typical, 1 kHz gain error at half full scale | within 0.5 dB | -0.025 dB with the first output stage (stand-in, plot in doc/sine_typical.png), not rerun with the present one; signoff: the kit build stops at 18.4 us | sine, typical (stand-in) |
+| gain, DC gain error at +-50 % full scale | within 0.5 dB | -0.037 dB at typical, 150 kHz, VDDH 3.6 V, gain 3, with the first output stage (stand-in); CI prints the present figure; the other 23 runs not made yet; signoff: the kit build stops every run at 1.04 us | gain, typical (stand-in in CI) |
+| stress, largest device voltage at VDDH 4.8 V | 3.3 V | half-bridge bench with real neighbours: 3.41 V typical, 3.58 V slow, 3.27 V fast while switching 0.36 A (level-shifter cascodes; Psw on the first edges at slow), 3.6 to 4.15 V at enable (VCP pull-down); the first output stage gave 5.06 to 5.29 V on the channel | halfbridge_stress, every corner (stand-in) |
+| efficiency at 300 mW, slow, 85 C | at least 75 % | 83.7 % at 320 mW with the first output stage (stand-in, schematic half-bridge; the row asks for the extracted one), not rerun | efficiency, slow, 85 C, VDDH 3.6 V (stand-in) |
+| idle power, 580 kHz | at most 10 mW | 6.12 mW with the first output stage (stand-in), not rerun; the review of the present stage puts its two half-bridges alone at 10.5 mW; signoff: the kit build stops at 1.04 us | idle, typical, fsel 1 (stand-in) |
 | powerdown_current, fast, 85 C | at most 5 uA | 3.30 uA (VDDA draws 9.4 uA) | powerdown, fast (signoff sim) |
 | ota_phase_margin | at least 60 deg | 88.7 deg, worst of 12 runs (3 corners, fsel 0 and 1, gsel 0 and 3) | ota_loop, all corners |
 | gmc_phase_margin | at least 60 deg | 72.0 deg, worst of 6 runs (fast, fsel 1) | gmc_loop, all corners |
@@ -35,7 +35,9 @@ Block figures measured on the way (schematic):
 |---|---|---|
 | Stack resistance at 0.37 A, VDDH 3.6 V, slow, 85 C | N stack 0.44 ohm, P stack 0.56 ohm | stack, slow, temp 85 |
 | Junction drop of the stacks at 0.37 A, slow, -40 C | 1.11 V below VSSH, 1.14 V above VDDH | vf, slow |
-| Half-bridge output edges into the speaker, typical | 1.5 ns rise, 1.6 ns fall (run before the latch start-up capacitor was added) | halfbridge, typical |
+| Half-bridge at VDDH 2.7 V, slow, -40 C | switches: Psw gate 0.61 to 2.80 V, 0.20 A each way in the coil, output edges 9.9 ns rise and 12.3 ns fall (10 to 90 %) | halfbridge, slow, vddh 2.7 (stand-in) |
+| Power-down at VDDH 4.8 V, fast, 85 C | largest device voltage 3.13 V, VDDH 3.26 uA | powerdown_stress, fast (stand-in) |
+| Output stack, target gate functions | 3.36 V slow, 3.17 V fast, 3.23 V typical, 0.37 A each way | stack_drive (stand-in) |
 | OTA open-loop gain, CMRR at 217 Hz | 87 dB, 110 dB | ota_ac, typical |
 | Carrier frequency, fsel 0 and 1 | 152.5 and 567 kHz (typical), 126.6 and 472.8 kHz (slow), 185.9 and 688.6 kHz (fast) | carrier, all corners |
 | Comparator delay, A-to-B match | 15.6 ns, 2.9 ns (limit 1 ns missed) | comparator, typical |
@@ -45,24 +47,24 @@ Block figures measured on the way (schematic):
 
 Estimated by `python3 -m awabridge.area` from the device sizes in cells/, with the kit's layout rules for each device and a routing factor of 2 on MOS and resistor area. MIM is counted as drawn.
 
-| Block | Instances | MOS | Resistor | MIM | Block |
+| Block | In channel | MOS | Resistor | MIM | Block area |
 |---|---|---|---|---|---|
-| bias | 1 | 753 um2 | 1,905 um2 | 10,363 um2 | 15,680 um2 |
-| divider | 1 | 323 um2 | 3,478 um2 | 1.466 mm2 | 1.474 mm2 |
-| rail | 1 | 1,312 um2 | 11,513 um2 | 2.739 mm2 | 2.765 mm2 |
+| bias | 1 | 880 um2 | 1,905 um2 | 10,363 um2 | 15,933 um2 |
+| divider | 1 | 323 um2 | 3,478 um2 | 0.272 mm2 | 0.280 mm2 |
+| rail | 1 | 1,312 um2 | 11,458 um2 | 1.575 mm2 | 1.600 mm2 |
 | network | 1 | 1,201 um2 | 27,104 um2 | 0.145 mm2 | 0.202 mm2 |
 | ota | 1 | 2,362 um2 | 2,601 um2 | 740 um2 | 10,666 um2 |
 | gmc | 1 | 1,152 um2 | 4,743 um2 | 45,976 um2 | 57,766 um2 |
 | carrier | 1 | 1,083 um2 | 4,243 um2 | 47,085 um2 | 57,737 um2 |
 | comparator | 2 | 891 um2 | 1,975 um2 | 0 um2 | 5,733 um2 |
-| halfbridge | 2 | 0.107 mm2 | 52 um2 | 60,579 um2 | 0.274 mm2 |
-| channel total | 11 | 0.223 mm2 | 59,643 um2 | 4.575 mm2 | 5.141 mm2 |
+| halfbridge | 2 | 0.206 mm2 | 11,187 um2 | 0.272 mm2 | 0.707 mm2 |
+| channel total | 11 | 0.423 mm2 | 81,858 um2 | 2.641 mm2 | 3.650 mm2 |
 
-The MIM is mostly bulk decoupling in the rail (2.74 mm2) and the divider (1.47 mm2). The output stage now being planned replaces it with clamps, and the aim is well under 1.5 mm2.
+The half-bridges now hold their cascode gates actively, so the divider's decoupling fell from 2.16 nF to 400 pF and the rail's cascode levels from 1 nF to 150 pF each, while each half-bridge gained about 400 pF of drive networks, slope capacitors and reference decoupling. Most of what is left is VFL's 2 nF in the rail. The aim is still well under 1.5 mm2.
 
 ## Where the channel stands
 
-On the stand-in the channel runs through enable and switches with the loop closed. At typical its 1 kHz gain at half full scale is within 0.03 dB of 3, its DC gain at the highest gain code is within 0.04 dB, and idle power at 580 kHz is 6.1 mW. Delivering 320 mW at the slow corner and 85 C it reaches 83.7 % efficiency. The output stage does not yet hold its devices within 3.3 V at VDDH 4.8 V: Psw holds 5.0 to 5.3 V while switching, and the P-sense branch 5.3 V during enable at the fast corner. A new output stage with clamped cascode gates has been planned and reviewed once (doc/output_stage.md and the design review), and its review found faults that the plan must answer before it is built. At the slow corner and VDDH 2.7 V the high side does not switch. These rows stand in signoff/pending.
+On the stand-in, with the first output stage, the channel ran through enable and switched with the loop closed: 1 kHz gain within 0.03 dB of 3, DC gain at the highest gain code within 0.04 dB, 6.1 mW idle at 580 kHz and 83.7 % efficiency at 320 mW (slow, 85 C). That stage put 5.0 to 5.3 V on Psw at VDDH 4.8 V. The output stage has since been rebuilt (doc/output_stage.md): each cascode gate is driven by a class-AB follower pair whose gates ride the output and the switch requests, slope capacitors set the edges, hold-offs keep the off switch off, and clamps bound the mid nodes. The high side now switches at VDDH 2.7 V at the slow corner, and the level shifter and P sense are parked in power-down. On the half-bridge bench with real neighbours the largest device voltage while switching is 3.27 to 3.58 V, and 3.6 to 4.15 V at enable. The channel decks other than the CI gain run have not been rerun with the new stage. The open faults stand in signoff/pending.
 
 ## Setting up and running
 
@@ -75,7 +77,7 @@ make channel   # installs the Python packages, builds the limited PSP, runs the 
 make test      # installs the Python packages, builds the limited PSP and runs the tests
 ```
 
-`make signoff` runs the whole sign-off configuration, and `make bench BENCH=ota_loop CORNER=slow` runs one bench at one corner. `make channel-runs` runs every channel run of benches/channel_runs.txt on the stand-in (about 30 h of CPU) and `make record` writes their table to doc/channel-runs.md. `make sine` runs the 1 kHz deck alone. `make crossings` runs each block's shortest bench at the crossing corners of benches/crossings.toml and writes doc/crossings.md, and `make mismatch` runs the fixed-seed mismatch samples of the matched blocks into build/mismatch. CI (.ci/run) runs the tests, then `signoff run` on every configuration under signoff/ beside one stand-in channel run (gain at typical), prints that run's figures and then signoff/pending.
+`make layout` draws the half-bridge's output stack and extracts and matches it, `make layout-drc` runs the kit's KLayout deck on it, `make signoff` runs the whole sign-off configuration, and `make bench BENCH=ota_loop CORNER=slow` runs one bench at one corner. `make channel-runs` runs every channel run of benches/channel_runs.txt on the stand-in (about 30 h of CPU) and `make record` writes their table to doc/channel-runs.md. `make sine` runs the 1 kHz deck alone. `make crossings` runs each block's shortest bench at the crossing corners of benches/crossings.toml and writes doc/crossings.md, and `make mismatch` runs the fixed-seed mismatch samples of the matched blocks into build/mismatch. CI (.ci/run) runs the tests, then `signoff run` on every configuration under signoff/ beside one stand-in channel run (gain at typical), prints that run's figures and then signoff/pending.
 
 ## The stand-in
 
@@ -89,7 +91,7 @@ make test      # installs the Python packages, builds the limited PSP and runs t
 | benches/ | ngspice decks, the board and package model (board.spice), the shared pin sources (pins.spice) and the list of stand-in channel runs |
 | awabridge/ | Python measurement code: the stress measurement, the raw-file reader, the plot, the stand-in runner, the run table and the area estimate |
 | models/ | the Newton-limiting patch for the kit's PSP source |
-| layout/ | Magic Tcl layouts (the isolated NMOS test cell) |
+| layout/ | Magic Tcl layouts: the half-bridge's output stack (make layout, make layout-drc) and the isolated NMOS test cell; the plot of the stack is doc/halfbridge_stack.png |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tests of the measurement code and the stand-in, self-made cases in tests/cases and planted faults in tests/faults |
 | doc/ | design review table, the output stage plan, the channel run table and notes on each design failure |
@@ -101,7 +103,10 @@ Block benches, wall time on one core while designing:
 | Bench | Wall time per run |
 |---|---|
 | ota_loop, gmc_loop and carrier, all 24 runs on 3 cores | 1 min 51 s in all |
-| halfbridge, 30 us of switching at a 0.5 ns maximum step | 82 s |
+| halfbridge, both half-bridges with bias, divider and rail, 100 us at a 2 ns maximum step (stand-in) | 17 to 25 min |
+| stack_drive, both current directions, 300 ns | under 1 min |
+| make layout (Magic, then signoff extract of the stack) | about 3 min |
+| make layout-drc (the kit's KLayout deck on one thread) | about 4 min |
 | stack, vf | under 10 s |
 | rail | 3 to 3.5 min |
 | powerdown, 60 us in power-down | about 7 min |

@@ -1,63 +1,68 @@
-# Output stage with clamped cascode gates
+# Output stage
 
-This is the plan for the second half-bridge, which replaces the ride-and-restore cascode gates of the first one. It is written before the circuit so that it can be reviewed first. Its first review (C1 to C7 in the design review) found that a passive clamp band cannot hold the cascodes through a hard-switched edge, so the plan below is being revised before anything is built. Voltages are for VDDH 4.8 V unless a line says otherwise.
+Each half-bridge stacks Psw and Pcasc (40 mm, L 0.5 um) from VDDH to the output and Ncasc and Nsw (16 mm, L 0.6 um) from the output to VSSH, all as 10 um fingers. Pcasc sits in its own n-well on its source Y, and Ncasc in an isolated p-well on its source X. The cascode gates VCN and VCP are no longer static levels. Each follows the output and the two switch requests through a capacitive divider, and a class-AB follower pair drives it. Voltages are for VDDH 4.8 V unless a line says otherwise.
 
-## Stack and its windows
+## Why the gates must follow the output
 
-The stack is unchanged: Psw and Pcasc (40 mm, L 0.5 um) from VDDH to the output, Ncasc and Nsw (16 mm, L 0.6 um) from the output to VSSH. Pcasc sits in its own n-well on Y, and Ncasc has its bulk on VSSH. The vf bench gives a junction drop of 1.11 V (N) and 1.14 V (P) at 0.37 A, slow, -40 C, so with 0.1 V of bounce the output spans -1.25 to 6.05 V during dead time.
+With 0.37 A in the coil the output spends every dead time a junction drop beyond one rail, and on a hard-switched edge it stays there while the other stack takes over the current. On the falling edge with current into the output the N stack holds VDDH + V_F while its current ramps from zero to 0.37 A, and during the ramp X = VCN - Vgs(Ncasc, I). Keeping both N devices within 3.3 V asks for X between V_out - 3.3 V and 3.3 V, so
 
-When the output sits a diode beyond a rail, the cascode of the conducting side is on and its mid node follows the output. So each cascode gate must meet two bounds that no single level meets at 4.8 V:
+    V_out - 3.3 V + Vgs(I) <= VCN <= 3.3 V + Vgs(I)
 
-| Gate | Output low (-1.25 V) | Output high (6.05 V) |
-|---|---|---|
-| VCN | at most 2.05 V (Ncasc on, gate to source and gate to drain within 3.3 V) | at least 2.75 V (Ncasc off, gate to drain within 3.3 V) |
-| VCP | at most 2.05 V (Pcasc off, gate to drain within 3.3 V) | at least 2.75 V (Pcasc on, source to gate within 3.3 V) |
+for every current of the ramp. With V_out near 5.7 V and Vgs of 0.75 to 1.3 V, VCN must sit near 3.8 to 4.0 V during that edge. With its body on VSSH, Ncasc would need a gate above 3.3 V against its bulk, so Ncasc stays in its isolated p-well. When the output sits at -0.93 V instead, VCN must be at most 2.37 V for gate-drain, and in the on state it wants about 2.5 V of drive. The rising edge with current out of the output mirrors this for VCP (design review C1).
 
-Both gates therefore sit in the band 2.0 to 2.8 V at 4.8 V: at its top edge after a rising output edge and at its bottom edge after a falling one. The mid nodes need their own bounds, X at most 3.0 V and Y at least VDDH - 3.0 V, because neither is held by its cascode while its stack is off.
+## Gate functions
 
-## Cascode gate clamps
+The target for each gate is a fixed linear function of the output and of the two switch states:
 
-Each cascode gate has a two-sided active clamp, a pull-up that turns on below the band's bottom edge and a pull-down that turns on above its top edge. Between the edges neither conducts. We let the cascode's own gate-drain capacitance and a coupling capacitor from the output (5 pF) carry the gate across the band on every edge, and the clamp catches it at the far edge. A rising output edge leaves both gates at the top edge and a falling one leaves both at the bottom edge, which is what the table asks for.
+    VCN = VSSH + 1.6 V + 0.25 (OUT - VSSH) + 0.5 V [P off] + 0.5 V [N on]
+    VCP = VDDH - 1.6 V - 0.25 (VDDH - OUT) - 0.5 V [N off] - 0.5 V [P on]
 
-| Level | Set from | At VDDH 4.8 V | At VDDH 3.6 V | At VDDH 2.7 V |
+| State (VDDH 4.8 V) | OUT | VCN | VCP | What the level is for |
 |---|---|---|---|---|
-| bottom edge (pull-up threshold, both gates) | 0.76 VDDA from the bias | 2.0 V | 2.0 V | 2.0 V |
-| top edge of VCN (pull-down threshold) | max(bottom, VDDH - 2.0 V) from the divider | 2.8 V | 2.0 V | 2.0 V |
-| top edge of VCP (pull-down threshold) | VDDH - 2.0 V from the divider | 2.8 V | 1.6 V | 0.7 V |
-| bottom edge of VCP | min(bottom, VDDH - 2.0 V) | 2.0 V | 1.6 V | 0.7 V |
+| P on | 4.9 V | 2.83 V | 2.23 V | Ncasc off with X below the X clamp, Pcasc drive 2.6 V |
+| dead time, current into OUT | 5.74 V | 3.54 V | 2.94 V | X at least OUT - 3.3 V, Pcasc gate-drain 2.8 V |
+| N turning on, current into OUT | 5.74 V | 4.04 V | 3.44 V | Ncasc carries 0.37 A with X near 2.7 V |
+| N on | 0.1 V | 2.63 V | 2.03 V | Ncasc drive, gate-source below 3.3 V |
+| dead time, current out of OUT | -0.93 V | 1.87 V | 1.27 V | Ncasc gate-drain below 3.3 V |
+| P turning on, current out of OUT | -0.93 V | 1.87 V | 0.77 V | Pcasc carries 0.37 A with Y near 2.1 V |
 
-Below about 4.0 V the band closes and each gate is held at one level, VCN at 2.0 V and VCP at VDDH - 2.0 V, which gives both cascodes 2.0 V of drive. The two thresholds of one clamp are never closer than 0.1 V, so its pull-up and pull-down cannot conduct together under mismatch.
+With these functions as ideal sources behind 10 ohm, the stack alone stays at or below 3.15 V at ss, tt and ff with 0.37 A either way (stack-drive runs in the note on output-stage attempts; the second plan review reproduced 3.12 V). Above about 15 ohm of source resistance it fails, so the drivers must be stiff.
 
-Each side of a clamp is a source follower whose gate sits one threshold beyond the edge, from a replica biased at 20 uA: an NMOS follower from VDDH for the pull-up (bulk on VSSH, gate at most 2.8 V) and a PMOS follower to VSSH for the pull-down (n-well on VDDH). The followers are sized to sink or source the edge current with less than 0.1 V beyond the edge. With the output slope limited to 1 V/ns, the edge current is about 30 mA into VCP (Pcasc gate about 110 pF, half of it to the drain while on) and 15 mA into VCN. A cap_cmim of 30 pF on each gate, split between VDDH and VSSH, supplies the first nanoseconds while the follower turns on. The restore switches and the 40 pF decoupling of the first stage go.
+## Gate drivers
 
-The mid nodes get clamps of the same kind on one side only: a PMOS follower that keeps X at or below 3.0 V and an NMOS follower that keeps Y at or above VDDH - 3.0 V, both drawing no current while the node is inside its bound. The output-to-X and output-to-Y capacitors (4 pF) push each node against its clamp as its stack turns off, so the clamp, not the leakage, sets it.
+A passive divider cannot make these functions, because its weights add to one and the constant would need a reference above VDDH (second plan review, D1). The drivers therefore split the function into a fast part and a slow part. Each follower gate is a node with 7 pF of cap_cmim from OUT, 7.6 pF from each of two request copies and 10 pF to its rail, besides the follower's own gate, returned through 20 k to a reference. During an edge the node moves by about a fifth of the output step and about 0.5 V for each request, and between edges it settles back to the reference within about 1 us. So the steady state of every gate is its reference, and the edges ride on it. The follower gates may go above VDDH during an edge, because nothing but capacitors and the follower gate sits on them.
 
-## Output slope
+| Part | VCN | VCP |
+|---|---|---|
+| reference | VDDA + 0.1 V | VFL - 0.2 V |
+| pull-up | NMOS 4 mm in an isolated p-well, from VDDH less one PMOS drop | NMOS 4 mm, isolated, from VDDH less two PMOS drops |
+| pull-down | PMOS 8 mm, own n-well, to VSSH plus one NMOS drop | the same |
+| request copies | N request and the inverse of the P request, VDDA logic buffered to drive 30 pF in about 2 ns | the same |
 
-Capacitors from X to the Nsw gate and from Y to the Psw gate (the cross capacitors of the reference paper's section on break-before-make slope control) set the output edges to 5 to 10 ns. The predriver's last stage then defines the slope, and the clamps and the package see a bounded dV/dt. The bond-wire bounce budget of 0.1 V rests on this slope.
+The requests lead the gates by the predriver and level-shifter delay (10 to 35 ns), so each cascode gate has moved before its stack starts to carry the coil current. The P-gate sense, which lets the N request through, trips only once Psw is down to about 12 mA (a copy of Psw at 1/2500), so the N turn-on no longer starts while Psw is still on its plateau. Replicas at 1/20 of the follower widths, biased at 2.5 uA from the half-bridge's own 10 uA bias input, set the follower gate references one gate-source drop above and below the reference, which puts about 50 uA through each follower pair. The reference nodes are decoupled with 30 pF to VDDA and to VFL, and the VCP networks return their rail legs to VFL, so that at enable they follow VFL down instead of being pulled down by the replica currents. This is not yet enough: the VCP side still comes out of power-down near VDDH and takes tens of microseconds to settle (third review, E4).
 
-## High-side supply at low battery
+The follower supplies are the reason for the extra drops. VCN swings from about 1.4 to 4.0 V and VCP from 0.8 to 3.4 V, so a pull-up drain on VDDH or a pull-down drain on VSSH would hold more than 3.3 V. The pull-up supplies come through a PMOS switch whose gate is VFL, so they open in power-down, and the pull-down return opens with bon.
 
-The floating rail VFL = VDDH - 2.65 V has a floor of 0.8 V today, which leaves 1.8 V for the high-side logic at 2.7 V. Below VDDH 3.3 V no device can see more than 3.3 V, so a low-battery switch (NMOS from VFL to VSSH, turned on by a comparator of VDDH against 3.3 V with 100 mV of hysteresis, from the divider and the bias) pulls VFL to VSSH there. The high side then runs from the whole battery, at least 2.7 V.
+## Output slope and hold-off
+
+A 40 pF cap_cmim from OUT to each switch gate sets every edge near 1 V/ns through the last predriver stage. On the stack bench the mid node X followed OUT up to 4.0 V on a 2 V/ns edge with ideal gate functions, and stayed below 3.0 V at 0.9 V/ns. The same capacitor kicks the gate of the switch that is off, so each switch has a hold-off path of about 3 ohm to its rail (two 2 mm NMOS for Nsw, two 6 mm PMOS for Psw). It closes once the switch is commanded off and its gate has left the plateau, so it does not cut the slope of its own edge.
+
+## Mid nodes
+
+A PMOS source follower (2 mm) holds X at or below about 2.6 to 3.0 V. Its gate is the rail's vcn_on, near 0.75 VDDA, low enough for the follower to stay within 3.3 V while X follows the output 1 V below ground, and its n-well is on VDDA so that it does not forward-bias to the substrate there. An NMOS source follower (2 mm, isolated p-well on Y) holds Y at or above VDDH - 2.6 to 3.0 V, with its gate on the rail's vcp_on at VDDH - 2.0 V. When Y follows the output above VDDH in a dead time, that p-well forward-biases into its isolation on VDDH, in parallel with Psw's own drain junction. Both clamps draw from the switched follower supplies, so they open in power-down.
 
 ## Power-down
 
-In power-down VFL is pulled to VDDH, so every high-side node must be parked at VDDH too. Both level-shifter pull-downs and the P-sense branch are gated by bon, and their nodes are pulled to VDDH by PMOS switches while bon is low. The clamp replicas stop with the bias, and the gates are then held by the divider's own taps through 1 Meg, VCN at VDDH/2 + 0.5 V and VCP at VDDH/2 - 0.5 V, as in the first stage.
+The follower supplies and the clamps open, and each cascode gate is held at the divider's off level (VDDH/2 + 0.5 V for VCN, VDDH/2 - 0.5 V for VCP) through 4 Meg of rppd. The divider carries no edge charge any more, so its bulk decoupling can go. VFL is pulled to VDDH. The P-sense return is gated by bon, and ps1 is parked at VDDH by an NMOS gated by VFL. The level shifter's pull-downs are enabled by run and stay enabled for about 1 us after it falls: enabled by bon, they would pull ls4 to ground at enable while VFL still sits at VDDH. While they are off, ls1 and ls2 are held at VDDA, so the NMOS cascodes keep ls3, ls4 and ps2 within a threshold of VDDA (finding F2).
 
-## High-side devices
+## High side at low battery
 
-The high-side latch and predriver keep their NMOS in an isolated p-well on VFL if the one-device test shows that Magic draws, extracts and matches one. Otherwise they move to the cascoded PMOS driver of the reference paper's section on the driver and level shifter for the switch transistors, which has no NMOS in a floating well.
+VFL keeps its floor near 0.8 V. The PMOS cascodes of the level shifter can pull a latch node only to about VFL + 0.9 V at ss and -40 C, the middle of the 1.8 V that the floor leaves at VDDH 2.7 V. So the cascodes are six times wider, the latch PMOS are stronger than its NMOS, which only finish the swing, and the first P-predriver stage trips above VFL + 0.9 V (finding F9). No battery comparator or VFL switch is added.
+
+## Where it stands
+
+On the half-bridge bench with real neighbours at VDDH 4.8 V (halfbridge_stress, stand-in) the largest device voltage while switching 0.36 A is 3.41 V at typical, 3.58 V at slow and 3.27 V at fast, set by the level-shifter cascodes and, at slow, by Psw on the first edges. At enable it is 3.6 to 4.15 V, set by the VCP pull-down while the VCP chain settles. The power-down run of the channel (fast, 4.8 V) stays at 3.13 V. The stage switches at VDDH 2.7 V at the slow corner with 0.2 A in the coil. The open faults of its review (E2, E4 to E7, E10) stand in the pending list.
 
 ## Benches
 
-The half-bridge bench drives both half-bridges, fed by the real divider, rail and bias, at VDDH 4.8 V and every corner, with the coil at its full-scale current of 0.37 A, and prints the largest device voltage and the device that sets it. A second run at VDDH 2.7 V, slow, -40 C must switch. The divider bench is loaded by both half-bridges switching and holds its taps within 50 mV.
-
-## Hard-switched edges
-
-The review showed that the windows above hold only while a stack carries no current. With 0.37 A flowing into the output, the falling edge is hard-switched: the P diodes hold the output at 6.05 V until the N stack carries the whole coil current, so the N stack holds 6.05 V while its current ramps from zero to 0.37 A. During that ramp both devices carry the same current, and the mid node sits at X = VCN - Vgs(Ncasc, I). Keeping both devices within 3.3 V asks for X between 2.75 and 3.3 V, so
-
-    2.75 V + Vgs(I) <= VCN <= 3.3 V + Vgs(I)
-
-for every current of the ramp. Vgs of Ncasc (16 mm, body on X) runs from about 0.75 V near zero current to about 1.13 V at 0.37 A (1.3 V at slow, -40 C), which leaves VCN a window of 3.9 to 4.0 V at the slow corner. With the body on VSSH there is no window at all, because VCN may not exceed 3.3 V. The rising edge with 0.37 A out of the output mirrors this for VCP, with a window near 0.3 to 0.8 V.
-
-So the revised plan has to make the cascode gate follow the current through the commutation, widen the window (a wider Ncasc flattens Vgs(I), less bounce or a smaller junction drop narrows the output span), or both, and it must still return the gate below 3.3 V plus the output as the output falls. Until a plan meets these cases at every corner, the stress row stays unmet.
+The half-bridge bench drives both half-bridges from the real bias, divider and rail through enable, full-scale switching with about 0.36 A each way and disable, and the halfbridge_stress bench prints the largest device voltage of that run and the device that sets it. The one-half-bridge runs in the note on output-stage attempts use ideal neighbours and a fixed coil current, and serve for sizing only.
