@@ -16,11 +16,11 @@ Every figure is from the schematic; of the layout only the half-bridge's output 
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| sine_typical, 1 kHz gain error at half full scale | within 0.5 dB | -0.025 dB with the first output stage (stand-in, plot in doc/sine_typical.png), not rerun with the present one; signoff: the kit build stops at 18.4 us | sine, typical (stand-in) |
-| gain, DC gain error at +-50 % full scale | within 0.5 dB | -0.037 dB at typical, 150 kHz, VDDH 3.6 V, gain 3, with the first output stage (stand-in); CI prints the present figure; the other 23 runs not made yet; signoff: the kit build stops every run at 1.04 us | gain, typical (stand-in in CI) |
+| sine_typical, 1 kHz gain error at half full scale | within 0.5 dB | -0.025 dB with the first output stage (stand-in, plot in doc/sine_typical.png), not rerun with the present one; signoff: the kit build stops at 8.6 us | sine, typical (stand-in) |
+| gain, DC gain error at +-50 % full scale | within 0.5 dB | -0.037 dB at typical, 150 kHz, VDDH 3.6 V, gain 3, with the first output stage (stand-in); CI prints the present figure; the other 23 runs not made yet; signoff: the kit build stops every run, at 8.65 us at typical | gain, typical (stand-in in CI) |
 | stress, largest device voltage at VDDH 4.8 V | 3.3 V | half-bridge bench with real neighbours: 3.41 V typical, 3.58 V slow, 3.27 V fast while switching 0.36 A (level-shifter cascodes; Psw on the first edges at slow), 3.6 to 4.15 V at enable (VCP pull-down); the first output stage gave 5.06 to 5.29 V on the channel | halfbridge_stress, every corner (stand-in) |
 | efficiency at 300 mW, slow, 85 C | at least 75 % | 83.7 % at 320 mW with the first output stage (stand-in, schematic half-bridge; the row asks for the extracted one), not rerun | efficiency, slow, 85 C, VDDH 3.6 V (stand-in) |
-| idle power, 580 kHz | at most 10 mW | 6.12 mW with the first output stage (stand-in), not rerun; the review of the present stage puts its two half-bridges alone at 10.5 mW; signoff: the kit build stops at 1.04 us | idle, typical, fsel 1 (stand-in) |
+| idle power, 580 kHz | at most 10 mW | 6.12 mW with the first output stage (stand-in), not rerun; the review of the present stage puts its two half-bridges alone at 10.5 mW; signoff: the kit build stops at 4.2 us | idle, typical, fsel 1 (stand-in) |
 | powerdown_current, fast, 85 C | at most 5 uA | 3.30 uA (VDDA draws 9.4 uA) | powerdown, fast (signoff sim) |
 | ota_phase_margin | at least 60 deg | 88.7 deg, worst of 12 runs (3 corners, fsel 0 and 1, gsel 0 and 3) | ota_loop, all corners |
 | gmc_phase_margin | at least 60 deg | 72.0 deg, worst of 6 runs (fast, fsel 1) | gmc_loop, all corners |
