@@ -17,7 +17,7 @@ Every figure is from the schematic; of the layout only the half-bridge's output 
 | Row | Limit | Result | Run |
 |---|---|---|---|
 | sine_typical, 1 kHz gain error at half full scale | within 0.5 dB | -0.025 dB with the first output stage (stand-in, plot in doc/sine_typical.png), not rerun with the present one; signoff: the kit build stops at 8.6 us | sine, typical (stand-in) |
-| gain, DC gain error at +-50 % full scale | within 0.5 dB | -0.037 dB at typical, 150 kHz, VDDH 3.6 V, gain 3, with the first output stage (stand-in); CI prints the present figure; the other 23 runs not made yet; signoff: the kit build stops every run, at 8.65 us at typical | gain, typical (stand-in in CI) |
+| gain, DC gain error at +-50 % full scale | within 0.5 dB | -0.034 dB at typical, 150 kHz, VDDH 3.6 V, gain 3, with the present output stage (stand-in, CI); the other 23 runs not made yet; signoff: the kit build stops every run, at 8.65 us at typical | gain, typical (stand-in in CI) |
 | stress, largest device voltage at VDDH 4.8 V | 3.3 V | half-bridge bench with real neighbours: 3.41 V typical, 3.58 V slow, 3.27 V fast while switching 0.36 A (level-shifter cascodes; Psw on the first edges at slow), 3.6 to 4.15 V at enable (VCP pull-down); the first output stage gave 5.06 to 5.29 V on the channel | halfbridge_stress, every corner (stand-in) |
 | efficiency at 300 mW, slow, 85 C | at least 75 % | 83.7 % at 320 mW with the first output stage (stand-in, schematic half-bridge; the row asks for the extracted one), not rerun | efficiency, slow, 85 C, VDDH 3.6 V (stand-in) |
 | idle power, 580 kHz | at most 10 mW | 6.12 mW with the first output stage (stand-in), not rerun; the review of the present stage puts its two half-bridges alone at 10.5 mW; signoff: the kit build stops at 4.2 us | idle, typical, fsel 1 (stand-in) |
@@ -122,4 +122,4 @@ Channel decks on the stand-in, CPU time of one run (each run on one core, so wal
 | efficiency, slow, 85 C | 1,120 us | 9,240 s | 8.3 s |
 | period, typical | 97 us | 840 s | 8.7 s |
 | sine, typical | 1,120 us | 11,290 s | 10.1 s |
-The 580 kHz run costs twice as much per microsecond because it has four times the edges. On a fresh clone with an empty HOME, the whole of .ci/run took 50 min on 8 cores: the tests about 2 min, `signoff run` about 17 min (its channel decks stop within 40 us on the kit's build), and the stand-in gain run beside it 46 min.
+The 580 kHz run costs twice as much per microsecond because it has four times the edges. On a fresh clone with an empty HOME, the whole of .ci/run took 58 min on 8 cores with the present output stage: the tests about 4 min (make layout included), `signoff run` about 17 min (its channel decks stop within 43 us on the kit's build), and the stand-in gain run beside it about 54 min. That leaves little room under an hour.
