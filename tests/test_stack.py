@@ -1,26 +1,15 @@
-import shutil
-import subprocess
 from collections import Counter
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
+from layout_target import ROOT, build
+
 EXTRACTED = ROOT / "build/layout/extracted/stack.spice"
-
-
-def run(command):
-    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
 
 
 @pytest.fixture(scope="module")
 def built():
-    # A missing tool must fail the tests, never skip them.
-    for tool in ("make", "magic", "netgen", "signoff"):
-        assert shutil.which(tool), f"{tool} is missing"
-    result = run(["make", "layout"])
-    assert result.returncode == 0, result.stdout + result.stderr
-    return result
+    return build("layout")
 
 
 def test_stack_matches_schematic(built):

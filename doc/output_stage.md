@@ -61,7 +61,7 @@ VFL keeps its floor near 0.8 V. The PMOS cascodes of the level shifter can pull 
 
 ## Where it stands
 
-On the half-bridge bench with real neighbours at VDDH 4.8 V (halfbridge_stress, stand-in) the largest device voltage while switching 0.36 A is 3.41 V at typical, 3.58 V at slow and 3.27 V at fast, set by the level-shifter cascodes and, at slow, by Psw on the first edges. At enable it is 3.6 to 4.15 V, set by the VCP pull-down while the VCP chain settles. The power-down run of the channel (fast, 4.8 V) stays at 3.13 V. The stage switches at VDDH 2.7 V at the slow corner with 0.2 A in the coil. The open faults of its review (E2, E4 to E7, E10) stand in the pending list.
+On the half-bridge bench with real neighbours at VDDH 4.8 V (halfbridge_stress, stand-in, schematic) the largest device voltage while switching 0.36 A is 3.41 V at typical, 3.58 V at slow and 3.27 V at fast, set by the level-shifter cascodes and, at slow, by Psw on the first edges. At enable it is 3.6 to 4.15 V, set by the VCP pull-down while the VCP chain settles. The power-down run of the channel (fast, 4.8 V) stays at 3.13 V. The stage switches at VDDH 2.7 V at the slow corner with 0.2 A in the coil. The open faults of its review (E2, E4 to E7, E10) stand in the pending list.
 
 ## Benches
 

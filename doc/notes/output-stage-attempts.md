@@ -1,6 +1,6 @@
 # Attempts at the stress row
 
-The stress row asks that no device of the half-bridge holds more than 3.3 V at VDDH 4.8 V, at every corner, through full-scale switching, dead-time diode conduction and the enable ramp. These are the attempts so far, each with its best figure and the run that gave it.
+The stress row asks that no device of the half-bridge holds more than 3.3 V at VDDH 4.8 V, at every corner, through full-scale switching, dead-time diode conduction and the enable ramp. These are the attempts so far, each with its best figure and the run that gave it. Every figure here is from the schematic; nothing is extracted yet.
 
 | # | Output stage | Best figure | Run |
 |---|---|---|---|
