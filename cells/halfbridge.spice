@@ -1,45 +1,48 @@
 * Cascoded half-bridge with level shifter, break-before-make predrivers and cascode gate restore
 .subckt halfbridge in run bon out ib vfl vcn_on vcp_on vcn_off vcp_off vdda vssa vddh vssh
 
+* The substrate is VSSH, tapped by the output stage's guard rings, so every NMOS outside an
+* isolated p-well and every rppd body sits on VSSH, also where the source is on VSSA.
+
 * Enable gating
-xbon_n bonb bon vssa vssa sg13_hv_nmos w=1u l=0.6u    $ minimum logic
+xbon_n bonb bon vssa vssh sg13_hv_nmos w=1u l=0.6u    $ minimum logic
 xbon_p bonb bon vdda vdda sg13_hv_pmos w=2u l=0.5u
-xrun_na db in mid_db vssa sg13_hv_nmos w=2u l=0.6u    $ stacked pair, twice the inverter width
-xrun_nb mid_db run vssa vssa sg13_hv_nmos w=2u l=0.6u
+xrun_na db in mid_db vssh sg13_hv_nmos w=2u l=0.6u    $ stacked pair, twice the inverter width
+xrun_nb mid_db run vssa vssh sg13_hv_nmos w=2u l=0.6u
 xrun_pa db in vdda vdda sg13_hv_pmos w=2u l=0.5u
 xrun_pb db run vdda vdda sg13_hv_pmos w=2u l=0.5u
-xd_n d db vssa vssa sg13_hv_nmos w=1u l=0.6u
+xd_n d db vssa vssh sg13_hv_nmos w=1u l=0.6u
 xd_p d db vdda vdda sg13_hv_pmos w=2u l=0.5u
 
 * Break-before-make: P request waits for the N gate to fall, N request for the P gate to rise
-xa_na a db vssa vssa sg13_hv_nmos w=1u l=0.6u
-xa_nb a nsense vssa vssa sg13_hv_nmos w=1u l=0.6u
+xa_na a db vssa vssh sg13_hv_nmos w=1u l=0.6u
+xa_nb a nsense vssa vssh sg13_hv_nmos w=1u l=0.6u
 xa_pa a_mid db vdda vdda sg13_hv_pmos w=4u l=0.5u    $ series pair of the NOR
 xa_pb a nsense a_mid vdda sg13_hv_pmos w=4u l=0.5u
-xb_na b d vssa vssa sg13_hv_nmos w=1u l=0.6u
-xb_nb b psense vssa vssa sg13_hv_nmos w=1u l=0.6u
-xb_nc b bonb vssa vssa sg13_hv_nmos w=1u l=0.6u
+xb_na b d vssa vssh sg13_hv_nmos w=1u l=0.6u
+xb_nb b psense vssa vssh sg13_hv_nmos w=1u l=0.6u
+xb_nc b bonb vssa vssh sg13_hv_nmos w=1u l=0.6u
 xb_pa b_mid1 d vdda vdda sg13_hv_pmos w=6u l=0.5u    $ three in series
 xb_pb b_mid2 psense b_mid1 vdda sg13_hv_pmos w=6u l=0.5u
 xb_pc b bonb b_mid2 vdda sg13_hv_pmos w=6u l=0.5u
 
 * N gate sense
 * The detector trips near 0.8 V so that Nsw is nearly off before the P request rises.
-xns1_n ngb_s ng vssa vssa sg13_hv_nmos w=8u l=0.6u    $ strong pull-down sets a low threshold
+xns1_n ngb_s ng vssa vssh sg13_hv_nmos w=8u l=0.6u    $ strong pull-down sets a low threshold
 xns1_p ngb_s ng vdda vdda sg13_hv_pmos w=1u l=2u      $ weak load
-xns2_n nsense ngb_s vssa vssa sg13_hv_nmos w=1u l=0.6u
+xns2_n nsense ngb_s vssa vssh sg13_hv_nmos w=1u l=0.6u
 xns2_p nsense ngb_s vdda vdda sg13_hv_pmos w=2u l=0.5u
 
 * P gate sense, shifted down through a PMOS and an NMOS cascode
 xps_sw ps1 pg vddh vddh sg13_hv_pmos w=16u l=0.5u ng=2 $ Psw over 2500 at its length, so the 5 uA trip leaves Psw near 12 mA
 xps_pc ps2 vfl ps1 ps1 sg13_hv_pmos w=4u l=0.5u        $ holds ps1 above VFL, own n-well
-xps_rt ps2 ps2b vssa rppd w=0.5u l=192u               $ 100 k, drops 1 V above the cascode while Psw is on
-xps_nc ps2b vdda ps3 vssa sg13_hv_nmos w=2u l=0.6u    $ holds ps3 below VDDA
-xps_r ps3 ps4 vssa rppd w=0.5u l=75u                   $ 150 k, about 12 uA while Psw is on
-xps_en ps4 runl vssa vssa sg13_hv_nmos w=2u l=0.6u    $ opens the return in power-down and until run, while VFL may still sit at VDDH
-xps1_n psb ps3 vssa vssa sg13_hv_nmos w=4u l=0.6u      $ low threshold, near 0.7 V
+xps_rt ps2 ps2b vssh rppd w=0.5u l=192u               $ 100 k, drops 1 V above the cascode while Psw is on
+xps_nc ps2b vdda ps3 vssh sg13_hv_nmos w=2u l=0.6u    $ holds ps3 below VDDA
+xps_r ps3 ps4 vssh rppd w=0.5u l=75u                   $ 150 k, about 12 uA while Psw is on
+xps_en ps4 runl vssa vssh sg13_hv_nmos w=2u l=0.6u    $ opens the return in power-down and until run, while VFL may still sit at VDDH
+xps1_n psb ps3 vssa vssh sg13_hv_nmos w=4u l=0.6u      $ low threshold, near 0.7 V
 xps1_p psb ps3 vdda vdda sg13_hv_pmos w=1u l=2u
-xps2_n psense psb vssa vssa sg13_hv_nmos w=1u l=0.6u
+xps2_n psense psb vssa vssh sg13_hv_nmos w=1u l=0.6u
 xps2_p psense psb vdda vdda sg13_hv_pmos w=2u l=0.5u
 
 * P sense parked in power-down
@@ -60,16 +63,16 @@ xn4_n ng n3 vssh vssh sg13_hv_nmos w=80u l=0.6u ng=8       $ 38 pF Nsw gate in a
 xn4_p ng n3 vdda vdda sg13_hv_pmos w=200u l=0.5u ng=20
 
 * Level shifter: cascoded pull-downs into a latch between VDDH and VFL
-xai_n ab a vssa vssa sg13_hv_nmos w=4u l=0.6u
+xai_n ab a vssa vssh sg13_hv_nmos w=4u l=0.6u
 xai_p ab a vdda vdda sg13_hv_pmos w=10u l=0.5u
 * The pull-downs are enabled by run and stay enabled for about 1 us after it falls. Enabled with bon,
 * ab would pull ls4 to ground at enable while VFL still sits at VDDH, and xls_p2 would hold the battery.
 * The hold after run falls lets the P-off command reach the latch before the enable goes.
-xrl_n runb run vssa vssa sg13_hv_nmos w=2u l=0.6u
+xrl_n runb run vssa vssh sg13_hv_nmos w=2u l=0.6u
 xrl_p runr run vdda vdda sg13_hv_pmos w=2u l=0.5u
-xrl_r runr runb vssa rppd w=0.5u l=385u                 $ 200 k
+xrl_r runr runb vssh rppd w=0.5u l=385u                 $ 200 k
 xrl_c runb vssa cap_cmim w=58u l=58u                     $ 5 pF, 1 us with the 200 k
-xrl2_n runl runb vssa vssa sg13_hv_nmos w=2u l=0.6u
+xrl2_n runl runb vssa vssh sg13_hv_nmos w=2u l=0.6u
 xrl2_p runl runb vdda vdda sg13_hv_pmos w=4u l=0.5u
 xls_en1 ls5 runl vssh vssh sg13_hv_nmos w=6u l=0.6u   $ as wide as the pull-down
 xls_en2 ls6 runl vssh vssh sg13_hv_nmos w=6u l=0.6u
@@ -129,11 +132,11 @@ xsrp out pg cap_cmim w=163.3u l=163.3u
 * Hold-off
 * Once a switch is off, its gate is held within about 0.1 V of its rail against the slope capacitor.
 * The hold waits for the gate to leave its plateau, so it does not cut the slope of its own edge.
-xnsb nsb1 nsense vssa vssa sg13_hv_nmos w=4u l=0.6u ng=1
+xnsb nsb1 nsense vssa vssh sg13_hv_nmos w=4u l=0.6u ng=1
 xnsbp nsb1 nsense vdda vdda sg13_hv_pmos w=10u l=0.5u ng=1
-xnsb2 nsb2 nsb1 vssa vssa sg13_hv_nmos w=4u l=0.6u ng=1
+xnsb2 nsb2 nsb1 vssa vssh sg13_hv_nmos w=4u l=0.6u ng=1
 xnsb2p nsb2 nsb1 vdda vdda sg13_hv_pmos w=10u l=0.5u ng=1
-xnsb3 nsb nsb2 vssa vssa sg13_hv_nmos w=40u l=0.6u ng=4        $ drives the 2 mm hold-off gate within a few ns
+xnsb3 nsb nsb2 vssa vssh sg13_hv_nmos w=40u l=0.6u ng=4        $ drives the 2 mm hold-off gate within a few ns
 xnsb3p nsb nsb2 vdda vdda sg13_hv_pmos w=100u l=0.5u ng=10
 xnh1 ng n3 nh vssh sg13_hv_nmos w=2000u l=0.6u ng=200          $ commanded off
 xnh2 nh nsb vssh vssh sg13_hv_nmos w=2000u l=0.6u ng=200       $ and below the sense threshold, 3 ohm in all
@@ -193,13 +196,13 @@ xclm vlm vssh cap_cmim w=116u l=116u
 * kick sources
 * The networks take the switch states from the requests, which lead the gates by the predriver delay,
 * so each cascode gate has moved before its stack starts to carry the coil current.
-xnk1_n nka n2 vssa vssa sg13_hv_nmos w=6u l=0.6u
+xnk1_n nka n2 vssa vssh sg13_hv_nmos w=6u l=0.6u
 xnk1_p nka n2 vdda vdda sg13_hv_pmos w=15u l=0.5u
-xnk2_n nk nka vssa vssa sg13_hv_nmos w=60u l=0.6u ng=6         $ N request, 30 pF of network in about 2 ns
+xnk2_n nk nka vssa vssh sg13_hv_nmos w=60u l=0.6u ng=6         $ N request, 30 pF of network in about 2 ns
 xnk2_p nk nka vdda vdda sg13_hv_pmos w=150u l=0.5u ng=15
-xpk1_n pka ab vssa vssa sg13_hv_nmos w=6u l=0.6u
+xpk1_n pka ab vssa vssh sg13_hv_nmos w=6u l=0.6u
 xpk1_p pka ab vdda vdda sg13_hv_pmos w=15u l=0.5u
-xpk2_n pk pka vssa vssa sg13_hv_nmos w=60u l=0.6u ng=6         $ inverse of the P request
+xpk2_n pk pka vssa vssh sg13_hv_nmos w=60u l=0.6u ng=6         $ inverse of the P request
 xpk2_p pk pka vdda vdda sg13_hv_pmos w=150u l=0.5u ng=15
 
 * VCN networks
