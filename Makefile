@@ -74,19 +74,25 @@ isolated-nmos:
 	@test -s $(ISOLATED)/isolated_nmos.gds || { echo "Magic wrote no GDS; see $(ISOLATED)/magic.log"; exit 1; }
 	$(SIGNOFF) extract tests/cases/isolated_nmos/isolated_nmos.toml isolated_nmos -j 1 --out $(ISOLATED)/signoff --to $(ISOLATED)/extracted
 
-# Output stack of the half-bridge: Magic draws it from layout/halfbridge.tcl, then signoff extracts and matches the stack cell
+# Half-bridge: Magic draws it from layout/halfbridge.tcl (stack, drive and gate blocks), then signoff extracts and matches
+# the stack and the whole cell. The extracted half-bridge carries some 20,000 fingers, so its parallel fingers are merged
+# into one device each for simulation (halfbridge_merged.spice, the netlist that signoff/halfbridge.toml simulates).
 LAYOUT = build/layout
-.PHONY: layout layout-drc
-layout:
+.PHONY: layout layout-gds layout-drc
+layout-gds:
 	@command -v magic >/dev/null || { echo "magic is missing"; exit 1; }
-	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is missing"; exit 1; }
 	rm -rf $(LAYOUT)
 	mkdir -p $(LAYOUT)
 	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/layout/halfbridge.tcl < /dev/null > magic.log 2>&1
 	@test -s $(LAYOUT)/halfbridge.gds || { echo "Magic wrote no GDS; see $(LAYOUT)/magic.log"; exit 1; }
-	$(SIGNOFF) extract tests/cases/stack/stack.toml stack -D build=$(LAYOUT) -j 1 --out $(LAYOUT)/signoff --to $(LAYOUT)/extracted
 
-# The kit's KLayout deck on one thread, without the density rules of a finished chip (about 4 minutes)
+layout: layout-gds
+	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is missing"; exit 1; }
+	$(SIGNOFF) extract tests/cases/stack/stack.toml stack -D build=$(LAYOUT) -j 1 --out $(LAYOUT)/signoff --to $(LAYOUT)/extracted
+	$(SIGNOFF) extract tests/cases/halfbridge/halfbridge.toml halfbridge -D build=$(LAYOUT) -j 1 --out $(LAYOUT)/signoff_halfbridge --to $(LAYOUT)/extracted
+	$(PYTHON) -m awabridge.merge $(LAYOUT)/extracted/halfbridge.spice $(LAYOUT)/halfbridge_merged.spice
+
+# The kit's KLayout deck on one thread, without the density rules of a finished chip (about 9 minutes)
 DRC_DECK = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 layout-drc:
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set"; exit 1; }

@@ -264,6 +264,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench")
     parser.add_argument("--corner", default="typical")
+    parser.add_argument("--config", help="sign-off configuration to take the bench and cells from (default: awabridge)")
     parser.add_argument("--corners", help="TOML file of [[corner]] tables to take the corner from")
     parser.add_argument("--at", help="parameter overrides, as vddh=3.6,fsel=0")
     parser.add_argument("--kit", action="store_true", help="run on the kit's own PSP build")
@@ -281,12 +282,15 @@ def main(argv=None):
               "source": source_state()}
     if args.corners:
         record["corners"] = args.corners
+    if args.config:
+        record["config"] = args.config
     try:
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "result.json").unlink(missing_ok=True)
         corners = load_corners(args.corners) if args.corners else None
+        config = load_config(ROOT / args.config) if args.config else None
         psp = kit_models() / "osdi" / "psp103.osdi" if args.kit else LIMITED
-        record["figures"] = compose(args.bench, args.corner, at, folder, psp, corners=corners).run()
+        record["figures"] = compose(args.bench, args.corner, at, folder, psp, config=config, corners=corners).run()
     except StandinError as error:
         record["error"] = str(error)
     if (folder / "cpu_s").is_file():

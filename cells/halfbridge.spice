@@ -239,12 +239,5 @@ xmdp vlm gdp vcp vcp sg13_hv_pmos w=8000u l=0.5u ng=800
 xrhn vcn vcn_off vssh rppd w=0.5u l=7700u                      $ 4 Meg
 xrhp vcp vcp_off vssh rppd w=0.5u l=7700u
 
-* Wire loads
-xw1 ng vssh cparasitic c=400f
-xw2 pg vddh cparasitic c=400f
-xw3 lp vddh cparasitic c=10f
-xw4 ln vddh cparasitic c=10f
-xw5 vcn vssh cparasitic c=50f
-xw6 vcp vddh cparasitic c=50f
 .ends halfbridge
 

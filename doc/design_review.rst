@@ -154,15 +154,20 @@ reading showed. A row whose fix is not built yet names the pending row that hold
      - high
      - One sg13_hv_nmos in the kit's isolation box (nBuLay under an NWell ring) is drawn from the kit's
        generators, and signoff's extraction puts its body on a net of its own that netgen matches. The
-       kit's KLayout decks find no error in it. The high side keeps its NMOS in isolated p-wells.
-     - isolated NMOS test (make isolated-nmos, in make test)
+       kit's KLayout decks find no error in it. The high side keeps its NMOS in isolated p-wells. The drawn
+       half-bridge has them all in isolation boxes tied to VDDH (Ncasc, the followers and replicas, the clamp
+       on Y and the high-side group in one box), and its substrate is VSSH, so every other NMOS and rppd body
+       sits on VSSH in the schematic too.
+     - isolated NMOS test (make isolated-nmos, in make test); lvs of signoff/halfbridge.toml
    * - F5
      - The half-bridge bench fed its cascode levels and VFL from ideal sources, and the other block benches
        loaded their outputs with fixed capacitors or ideal switches. That hid F1 and F3.
      - high
      - The half-bridge bench now drives both half-bridges from the real bias, divider and rail into the speaker,
-       and the divider and rail benches carry the new loads. The stack and vf benches still use ideal levels.
-     - halfbridge bench; pending (bench-neighbours)
+       and the divider and rail benches carry the new loads. The stack and vf benches now take their levels
+       from the real bias, divider and rail as well, and so does the bench of the drawn half-bridge
+       (bridge_stress). The rail bench still switches its VFL load with ideal switches.
+     - halfbridge, stack, vf and bridge_stress benches; pending (bench-neighbours)
    * - F6
      - Channel at typical, 150 kHz. The kit's compiled PSP has no Newton limiting, so one iterate can run away to
        NaN, and 12 of 14 long runs died. A 1.12 ms run costs hours even when it runs.
@@ -437,3 +442,49 @@ faults are in the mode changes, the small devices around the stack and the power
      - low
      - The document and the comments now describe the built drivers. At 2.7 V the stage still switches.
      - halfbridge bench at 2.7 V, slow
+
+Drawn half-bridge
+-----------------
+
+The whole half-bridge is drawn in Magic Tcl from the kit's generators (layout/halfbridge.tcl with the drive
+block in layout/hb_drive.tcl and the cascode gate drivers in layout/hb_gates.tcl), and signoff's LVS matches it
+to the schematic. These are the findings made while drawing it and from its first sign-off runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The kit's DRC deck recommends at most 174,800 um2 of MIM per chip (MIM.gR). One half-bridge carries
+       263,740 um2, most of it the follower networks and the reference and supply decoupling of the gate
+       drivers (207,000 um2) and the two slope capacitors.
+     - medium
+     - Open: smaller networks and decoupling, which also cut the idle power (E7).
+     - drc of signoff/halfbridge.toml; pending
+   * - L2
+     - Extracted flat, the half-bridge has 20,714 fingers, each a PSP instance, against 124 devices in the
+       schematic. A transient of it would cost about a hundred times the schematic's.
+     - high
+     - make layout merges the parallel fingers of the extracted netlist into one device each
+       (awabridge/merge.py, areas and perimeters summed). The merged netlist keeps every capacitor of the
+       extraction and is what signoff/halfbridge.toml simulates.
+     - lvs and pex of signoff/halfbridge.toml; tests/test_merge.py
+   * - L3
+     - The N and P requests nk and pk run about 1.5 mm around the stack to the gate drivers, roughly 80 ohm
+       into 30 pF of networks, and the networks sit 230 to 600 um above their follower gates on 1 um trunks.
+     - medium
+     - Open: pins of the gate-driver block on the side of the drive block, and the networks next to their
+       followers.
+     - bridge_stress on the extracted half-bridge
+   * - L4
+     - The kit's generators give rppd snakes that extract with both ends on one net, rppd without the
+       EXTBlock layer, cap_cmim clamped to 30 um sides and Metal2 gate bars too close to the stripes.
+     - low
+     - The scripts draw straight rppd bars joined in Metal2, add EXTBlock, tile single MIM units and draw
+       their own gate vias.
+     - drc and lvs of signoff/halfbridge.toml

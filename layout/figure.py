@@ -1,4 +1,4 @@
-# Floor plan picture of the output stack: $PYTHON_EXE layout/figure.py build/layout/halfbridge.gds doc/halfbridge_stack.png
+# Floor plan picture: $PYTHON_EXE layout/figure.py build/layout/halfbridge.gds doc/halfbridge_layout.png [width height]
 import os
 import sys
 
@@ -13,6 +13,7 @@ STYLES = {
     (1, 0): (0xB9DCB9, 0x7CB87C, 0),  # Activ
     (30, 0): (0xFFFFFF, 0xC62828, 1),  # Metal3
     (50, 0): (0xFFFFFF, 0x6A1B9A, 1),  # Metal4
+    (36, 0): (0xFFE0B2, 0xEF6C00, 0),  # MIM
     (30, 25): (0x000000, 0x000000, 0),  # Metal3 labels
     (8, 25): (0x000000, 0x000000, 0),  # Metal1 labels
 }
@@ -43,4 +44,4 @@ def main(gds, png, width=1000, height=680):
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:3])
+    main(*sys.argv[1:3], *map(int, sys.argv[3:5]))

@@ -1,8 +1,22 @@
-# Stacked output stage of the half-bridge (Psw, Pcasc, Ncasc, Nsw), written as halfbridge.gds
+# Half-bridge (output stack, drive and gate blocks), written as halfbridge.gds
 
 units microns
 snap internal
 drc off
+
+# Drive and gate blocks
+# They are drawn first, while the globals of the stack below do not yet exist to capture their variables.
+set halfbridge_assembly 1
+set layout_folder [file dirname [file normalize [info script]]]
+source [file join $layout_folder hb_gates.tcl]
+load hb_gates -silent
+foreach name {vcn vcp out x y vssh bon vddh vfl vdda ib vcn_on vcp_on vcn_off vcp_off nk pk} {
+    findlabel $name
+    set gates_pin($name) [lrange [box values] 0 1]
+}
+select top cell
+set gates_bounds [box values]
+source [file join $layout_folder hb_drive.tcl]
 
 # Generator geometry
 # Fingers are 10 um wide with poly contacts at both ends, which is the ngcon=2 the kit's model assumes.
@@ -251,8 +265,181 @@ set bounds [box values]
 puts [format "stack %.2f x %.2f um" [expr {[lindex $bounds 2] - [lindex $bounds 0]}] [expr {[lindex $bounds 3] - [lindex $bounds 1]}]]
 
 # Half-bridge
+# hb_drive stands 4 um left of the stack with its rows at the stack's heights, hb_gates 4 um right of it.
+set stack_bounds $bounds
 load halfbridge -silent
 box 0um 0um 0um 0um
 getcell stack child 0 0 parent 0um 0um
+set drive_x [expr {[lindex $stack_bounds 0] - 4.0 - $drive_width}]
+box ${drive_x}um 0um ${drive_x}um 0um
+getcell hb_drive child 0 0 parent ${drive_x}um 0um
+set gates_x [expr {[lindex $stack_bounds 2] + 4.0}]
+box ${gates_x}um 0um ${gates_x}um 0um
+getcell hb_gates child 0 0 parent ${gates_x}um 0um
+
+proc trunk {net} {
+    global drive_x drive_trunks
+    expr {$drive_x + [dict get $drive_trunks $net]}
+}
+
+# Via stack between two metals; the top vias need larger cuts than the others
+proc via_stack {x y from to} {
+    for {set level $from} {$level < $to} {incr level} {
+        set half [dict get {1 0.5 2 0.5 3 0.5 4 0.5 5 0.7 6 1.0} $level]
+        rect via$level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        foreach metal [list $level [expr {$level + 1}]] {
+            set pad [expr {$half + ($metal >= 5 ? 0.6 : 0.1)}]
+            rect metal$metal [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+        }
+    }
+}
+
+# Gate straps from the drive trunks
+# Each runs in Metal4 across a row band of hb_drive, where its trunk field carries no tracks, onto the
+# gate bus of its switch. The vias onto the bus keep 1.5 um from the stack's own Metal4 strap at the
+# middle of the device, whose via array would not line up with ours (V3.b).
+proc strap {net band bus_left bus_right {middle ""}} {
+    lassign $band bottom top
+    set x [trunk $net]
+    set bottom [expr {$bottom + 1.0}]
+    set top [expr {$top - 1.0}]
+    rect metal4 [expr {$x - 1.0}] $bottom $bus_right $top
+    rect via3 [expr {$x - 0.9}] [expr {$bottom + 0.1}] [expr {$x + 0.9}] [expr {$top - 0.1}]
+    set spans [list [expr {$bottom + 0.1}] [expr {$top - 0.1}]]
+    if {$middle ne ""} {
+        set spans [list [lindex $spans 0] [expr {min($top - 0.1, $middle - 1.5)}] \
+            [expr {max($bottom + 0.1, $middle + 1.5)}] [lindex $spans 1]]
+    }
+    foreach {low high} $spans {
+        if {$high - $low >= 0.2} {
+            rect via3 [expr {$bus_left + 0.1}] $low [expr {$bus_right - 0.1}] $high
+        }
+    }
+}
+proc band_within {low high} {
+    global drive_bands
+    foreach band $drive_bands {
+        lassign $band bottom top
+        if {$bottom >= $low && $top <= $high && $top - $bottom > 8} {return $band}
+    }
+    error "no band of hb_drive between $low and $high"
+}
+strap ng [band_within $nsw_bottom $nsw_top] -[lindex $nmos_gate_bus 1] -[lindex $nmos_gate_bus 0] \
+    [middle [list $nsw_bottom $nsw_top]]
+strap pg [band_within $psw_bottom $psw_top] -[lindex $pmos_gate_bus 1] -[lindex $pmos_gate_bus 0] \
+    [middle [list $psw_bottom $psw_top]]
+strap vssh [list [lindex $vssh_bus 0] [lindex $vssh_bus 1]] -$nmos_node_half [expr {-$nmos_node_half + 4}]
+
+# VDDH over the top of hb_drive onto the stack's bus
+set x [trunk vddh]
+lassign $vddh_bus bottom top
+rect metal3 [expr {$x - 1.0}] $drive_height [expr {$x + 1.0}] $top
+rect metal3 [expr {$x - 1.0}] [expr {$bottom + 0.3}] -$node_half $top
+
+# OUT from the top plates of the slope capacitors down onto the stack's out bus
+set y [middle $out_bus]
+set x [expr {-$node_half + 3.0}]
+rect metal6 [expr {$drive_x + 2.5 * $slope_pitch}] [expr {$y - 3.5}] $x [expr {$y + 3.5}]
+via_stack $x $y 3 6
+
+# Isolation ring of Ncasc, taken to VDDH in Metal5
+set x [expr {[lindex $isolation 0] - 0.03}]
+set y [expr {$ncasc_bottom + 13.0}]
+rect metal1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+foreach level {1 2 3 4} {
+    set metal [expr {$level + 1}]
+    rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect metal$metal [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] [expr {$y + 0.3}]
+}
+set top [middle $vddh_bus]
+rect metal5 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$top + 1.0}]
+via_stack $x $top 3 5
+
+# Connections to hb_gates
+proc gate_pin {name} {
+    global gates_pin gates_x
+    lassign $gates_pin($name) x y
+    list [expr {$gates_x + $x}] $y
+}
+
+# Shared supplies and enables under both blocks
+# Each net has a Metal4 strap of its own below y = 0, reached from the drive trunk going down and by a
+# Metal3 riser under the pin of hb_gates.
+set level -4.0
+foreach net {vssh bon vddh vfl vdda} {
+    set x [trunk $net]
+    set half [expr {max([drive::width $net], 0.3) / 2.0}]
+    lassign [gate_pin $net] px
+    rect metal3 [expr {$x - $half}] [expr {$level - 1.0}] [expr {$x + $half}] 0
+    rect metal4 [expr {$x - $half}] [expr {$level - 1.0}] [expr {$px + 0.5}] [expr {$level + 1.0}]
+    rect via3 [expr {$x - $half + 0.05}] [expr {$level - 0.9}] [expr {$x + $half - 0.05}] [expr {$level + 0.9}]
+    rect metal3 [expr {$px - 0.5}] [expr {$level - 1.0}] [expr {$px + 0.5}] -0.6
+    rect via3 [expr {$px - 0.4}] [expr {$level - 0.9}] [expr {$px + 0.4}] [expr {$level + 0.9}]
+    rect via3 [expr {$px - 0.4}] -1.5 [expr {$px + 0.4}] -0.7
+    rect metal4 [expr {$px - 0.5}] -1.6 [expr {$px + 0.5}] 0.3
+    if {$net eq "vdda"} {
+        rect via4 [expr {$px - 0.4}] -1.5 [expr {$px + 0.4}] -0.7
+        rect metal5 [expr {$px - 0.5}] -1.6 [expr {$px + 0.5}] 0.3
+    }
+    set level [expr {$level - 3.0}]
+}
+
+# Requests over the top of the stack
+set level [expr {max([lindex $stack_bounds 3], [lindex $gates_bounds 3]) + 4.0}]
+foreach net {nk pk} {
+    set x [trunk $net]
+    set half [expr {[drive::width $net] / 2.0}]
+    lassign [gate_pin $net] px py
+    rect metal3 [expr {$x - $half}] $drive_height [expr {$x + $half}] [expr {$level + 1.0}]
+    rect via3 [expr {$x - $half + 0.05}] [expr {$level - 0.9}] [expr {$x + $half - 0.05}] [expr {$level + 0.9}]
+    rect metal4 [expr {$x - $half}] [expr {$level - 1.0}] [expr {$px + 1.1}] [expr {$level + 1.0}]
+    via_stack $px $level 4 7
+    rect metal7 [expr {$px - 1.1}] [expr {$py - 0.5}] [expr {$px + 1.1}] $level
+    set level [expr {$level + 3.0}]
+}
+
+# Cascode gates, output and mid nodes to the stack's right side
+foreach {net bus span middle} [list \
+        vcn $nmos_gate_bus [list $ncasc_bottom $ncasc_top] [middle [list $ncasc_bottom $ncasc_top]] \
+        vcp $pmos_gate_bus [list $pcasc_bottom $pcasc_top] [middle [list $pcasc_bottom $pcasc_top]]] {
+    lassign [gate_pin $net] px py
+    lassign $bus near far
+    lassign $span bottom top
+    set landing [expr {min(max($py, $bottom + 1.0), $top - 1.0)}]
+    if {abs($landing - $middle) < 2.5} {set landing [expr {$middle - 2.5}]}
+    rect metal4 [expr {$near + 0.1}] [expr {$py - 1.0}] [expr {$px + 0.6}] [expr {$py + 1.0}]
+    rect metal4 [expr {$near + 0.1}] [expr {min($py, $landing) - 1.0}] [expr {$far - 0.1}] [expr {max($py, $landing) + 1.0}]
+    rect via3 [expr {$px - 0.2}] [expr {$py - 0.2}] [expr {$px + 0.2}] [expr {$py + 0.2}]
+    rect via3 [expr {$near + 0.2}] [expr {$landing - 0.4}] [expr {$far - 0.2}] [expr {$landing + 0.4}]
+}
+lassign [gate_pin out] px py
+set x [expr {$node_half - 3.0}]
+via_stack $x [middle $out_bus] 3 6
+rect metal6 [expr {$x - 1.1}] [expr {$py - 1.5}] [expr {$px + 1.0}] [expr {$py + 1.5}]
+foreach {net bus} [list x $x_bus y $y_bus] {
+    lassign [gate_pin $net] px py
+    set x [expr {$nmos_node_half - 3.0}]
+    via_stack $x [middle $bus] 3 7
+    rect metal7 [expr {$x - 1.1}] [expr {$py - 1.0}] [expr {$px + 1.0}] [expr {$py + 1.0}]
+}
+
+# Ports
+# Each label sits on a patch of the top cell over the pin of its block.
+proc port_patch {name layer x y} {
+    rect $layer [expr {$x - 0.15}] [expr {$y - 0.4}] [expr {$x + 0.15}] [expr {$y + 0.4}]
+    pin $name $layer $x $y
+}
+foreach net {ib vcn_on vcp_on vcn_off vcp_off} {
+    lassign [gate_pin $net] px py
+    port_patch $net metal4 $px $py
+}
+foreach net {in run bon vfl vdda vssa vddh vssh} {
+    port_patch $net metal3 [trunk $net] [expr {$drive_height - 0.5}]
+}
+port_patch out metal6 [expr {$drive_x + 1.5 * $slope_pitch}] [expr {$drive_height - 1.5 * $slope_pitch}]
+
+select top cell
+set bounds [box values]
+puts [format "halfbridge %.2f x %.2f um" [expr {[lindex $bounds 2] - [lindex $bounds 0]}] [expr {[lindex $bounds 3] - [lindex $bounds 1]}]]
 gds write halfbridge.gds
 quit -noprompt

@@ -224,3 +224,32 @@ def test_crossing_corners():
         assert (corner["process"], corner["temp"], corner["vdd"]) == (process, temp, vdd), name
         assert corner["res"] == corner["cap"] == corner["hbt"] == passives, name
         assert corner["params"] == {"vddh": vddh, "fsel": 0, "gsel": 3}, name
+
+
+HALF_BRIDGE = """include = "signoff/halfbridge.limits.toml"
+[library]
+cells = ["divider", "halfbridge"]
+schematic = "cells/{cell}.spice"
+[[bench]]
+name = "bridge_stress"
+command = "python3 -m awabridge.stress benches/bridge_stress.sp"
+"""
+
+
+def test_bench_from_another_configuration(kit, tmp_path):
+    _, limited = kit
+    path = tmp_path / "halfbridge.toml"
+    path.write_text(HALF_BRIDGE)
+    config = standin.load_config(path)
+    command = standin.compose("bridge_stress", "fast", {}, tmp_path / "run", limited, config=config)
+    assert command.environment["SIGNOFF_VDDH"] == "4.8" and command.environment["SIGNOFF_PROCESS"] == "ff"
+    cells = (tmp_path / "run" / "cells.spice").read_text()
+    assert ".subckt halfbridge " in cells and ".subckt divider " in cells and ".subckt rail " not in cells
+    with pytest.raises(standin.StandinError, match="no bench named gain"):
+        standin.compose("gain", "fast", {}, tmp_path / "gain", limited, config=config)
+
+
+def test_missing_configuration_is_recorded(kit, tmp_path):
+    assert standin.main(["bridge_stress", "--config", str(tmp_path / "absent.toml"), "--out", str(tmp_path / "run")]) == 1
+    result = json.loads((tmp_path / "run" / "result.json").read_text())
+    assert "cannot read" in result["error"] and result["config"] == str(tmp_path / "absent.toml")

@@ -1,0 +1,129 @@
+"""Merge the parallel fingers of an extracted netlist into one device each, keeping every other element."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)$")
+SUMMED = ("w", "ad", "as", "pd", "ps")
+
+
+class MergeError(RuntimeError):
+    pass
+
+
+def value(text, where):
+    match = NUMBER.match(text)
+    if not match:
+        raise MergeError(f"{where}: cannot read the number {text!r}")
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def parse(line, where):
+    """Name, nodes (d, g, s, b), model and parameters of one MOS line."""
+    words = line.split()
+    if len(words) < 6 or words[5] not in MOS:
+        raise MergeError(f"{where}: not a MOS line: {line!r}")
+    parameters = {}
+    for word in words[6:]:
+        key, equals, text = word.partition("=")
+        if not equals:
+            raise MergeError(f"{where}: parameter without a value: {word!r}")
+        parameters[key] = text
+    for key in ("w", "l"):
+        if key not in parameters:
+            raise MergeError(f"{where}: no {key} on {words[0]}")
+    return words[0], words[1:5], words[5], parameters
+
+
+def merge_lines(lines):
+    """The lines with the MOS fingers of each subcircuit merged, where drain, gate, source, bulk, model, length
+    and every parameter that is not summed agree. Drain and source may be swapped between fingers."""
+    out = []
+    groups = {}
+    order = []
+    inside = False
+
+    def flush():
+        for key in order:
+            first, nodes, model, parameters, sums, count = groups[key]
+            words = [f"{first}", *nodes, model]
+            words += [f"{name}={sums[name]:.6g}" for name in SUMMED if name in sums]
+            words += [f"{name}={text}" for name, text in parameters.items() if name not in SUMMED and name != "ng"]
+            words.append(f"ng={count}")
+            out.append(" ".join(words))
+        groups.clear()
+        order.clear()
+
+    for number, line in enumerate(lines, 1):
+        where = f"line {number}"
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt":
+            inside = True
+        if inside and words and head.startswith("x") and len(words) >= 6 and words[5] in MOS:
+            name, (drain, gate, source, bulk), model, parameters = parse(line, where)
+            fingers = round(value(parameters.get("ng", "1"), where))
+            if fingers < 1:
+                raise MergeError(f"{where}: ng below 1 on {name}")
+            swapped = source < drain
+            if swapped:
+                drain, source = source, drain
+            fixed = tuple(sorted((key, text) for key, text in parameters.items() if key not in SUMMED and key != "ng"))
+            key = (model, drain, gate, source, bulk, fixed)
+            sums = {}
+            for summed in SUMMED:
+                if summed in parameters:
+                    sums[summed] = value(parameters[summed], where)
+            if swapped:
+                if ("ad" in sums) != ("as" in sums) or ("pd" in sums) != ("ps" in sums):
+                    raise MergeError(f"{where}: {name} gives only one side of its junctions")
+                for one, other in (("ad", "as"), ("pd", "ps")):
+                    if one in sums:
+                        sums[one], sums[other] = sums[other], sums[one]
+            if key in groups:
+                group = groups[key]
+                if set(group[4]) != set(sums):
+                    raise MergeError(f"{where}: {name} gives other parameters than {group[0]}")
+                for summed, amount in sums.items():
+                    group[4][summed] += amount
+                group[5] += fingers
+            else:
+                groups[key] = [name, [drain, gate, source, bulk], model, parameters, sums, fingers]
+                order.append(key)
+            continue
+        if head == ".ends":
+            flush()
+            inside = False
+        out.append(line)
+    if inside:
+        raise MergeError("the netlist ends inside a subcircuit")
+    return out
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("extracted")
+    parser.add_argument("merged")
+    args = parser.parse_args(argv)
+    try:
+        lines = Path(args.extracted).read_text().splitlines()
+        if not any(line.lower().startswith(".subckt") for line in lines):
+            raise MergeError(f"{args.extracted} holds no subcircuit")
+        merged = merge_lines(lines)
+    except (OSError, MergeError) as error:
+        print(f"merge: {error}", file=sys.stderr)
+        return 1
+    before = sum(1 for line in lines if line[:1] in "xX")
+    after = sum(1 for line in merged if line[:1] in "xX")
+    Path(args.merged).write_text("* Generated by awabridge/merge.py from " + Path(args.extracted).name
+                                 + ": parallel fingers merged\n" + "\n".join(merged) + "\n")
+    print(f"merge: {before} devices to {after}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

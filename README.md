@@ -91,7 +91,7 @@ make test      # installs the Python packages, builds the limited PSP and runs t
 | benches/ | ngspice decks, the board and package model (board.spice), the shared pin sources (pins.spice) and the list of stand-in channel runs |
 | awabridge/ | Python measurement code: the stress measurement, the raw-file reader, the plot, the stand-in runner, the run table and the area estimate |
 | models/ | the Newton-limiting patch for the kit's PSP source |
-| layout/ | Magic Tcl layouts: the half-bridge's output stack (make layout, make layout-drc) and the isolated NMOS test cell; the plot of the stack is doc/halfbridge_stack.png |
+| layout/ | Magic Tcl layouts: the half-bridge's output stack (make layout, make layout-drc) and the isolated NMOS test cell; the plot of the half-bridge is doc/halfbridge_layout.png |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tests of the measurement code and the stand-in, self-made cases in tests/cases and planted faults in tests/faults |
 | doc/ | design review table, the output stage plan, the channel run table and notes on each design failure |
