@@ -1,5 +1,11 @@
 * One half-bridge with bias, divider and rail into the speaker: enable, full-scale switching both ways, disable
 .include board.spice
+
+* The bias, divider and rail are the bench around the half-bridge, so their schematics come in here and
+* only the half-bridge is the cell under test.
+.include ../cells/bias.spice
+.include ../cells/divider.spice
+.include ../cells/rail.spice
 .option rshunt=1e11
 
 * Comparator output stage, as driven into the half-bridge
@@ -26,12 +32,13 @@ xp_vssa 0 vssa pin wires=3
 iref vssa ibias 10u
 
 * Phases: 1 enable, 2 current out of the output, 3 current into it, 4 disable
-vphase phase 0 pwl(0 1 30u 1 30.01u 2 55u 2 55.01u 3 80u 3 80.01u 4)
-ven en 0 pwl(0 0 2u 0 2.01u {vdd} 80u {vdd} 80.01u 0)
+* The disable phase lasts 30 us, so that it holds the fall of bon, 18 to 26 us after en.
+vphase phase 0 pwl(0 1 30u 1 30.01u 2 48u 2 48.01u 3 66u 3 66.01u 4)
+ven en 0 pwl(0 0 2u 0 2.01u {vdd} 66u {vdd} 66.01u 0)
 
-* 150 kHz with duties 0.84 and 0.16, swapped at 55 us, for about 0.36 A in the coil
-bina ina_s 0 v='(time < 55u ? (sin(2*pi*150k*time) > -0.876 ? 1 : 0) : (sin(2*pi*150k*time) > 0.876 ? 1 : 0)) * {vdd}'
-binb inb_s 0 v='(time < 55u ? (sin(2*pi*150k*time) > 0.876 ? 1 : 0) : (sin(2*pi*150k*time) > -0.876 ? 1 : 0)) * {vdd}'
+* 150 kHz with duties 0.84 and 0.16, swapped at 48 us, for about 0.36 A in the coil
+bina ina_s 0 v='(time < 48u ? (sin(2*pi*150k*time) > -0.876 ? 1 : 0) : (sin(2*pi*150k*time) > 0.876 ? 1 : 0)) * {vdd}'
+binb inb_s 0 v='(time < 48u ? (sin(2*pi*150k*time) > 0.876 ? 1 : 0) : (sin(2*pi*150k*time) > -0.876 ? 1 : 0)) * {vdd}'
 rina ina_s ina_f 1k
 cina ina_f 0 2p
 rinb inb_s inb_f 1k
@@ -65,5 +72,5 @@ lcoil speaker_r coil_r 33u
 rcoil coil_r spk_m 0.1
 
 .option reltol=1e-3 klu
-.tran 10n 100u 0 2n
+.tran 10n 96u 0 2n
 .end

@@ -144,6 +144,24 @@ let s_rep = vecmax(abs(v(xd.a) - v(xd.g)))
 let s_rep = max(s_rep, vecmax(abs(v(xd.b) - v(xd.gp))))
 let s_rep = max(s_rep, vecmax(abs(v(xd.m1) - v(vdda))))
 let s_rep = max(s_rep, vecmax(abs(v(xd.m2) - v(vdda))))
+let s_sink = vecmax(abs(v(vfl) - v(xd.sinkd)))
+let s_sink = max(s_sink, vecmax(abs(v(vdda) - v(vfl))))
+let s_sink = max(s_sink, vecmax(abs(v(vdda) - v(xd.sinkd))))
+let s_sink = max(s_sink, vecmax(abs(v(xd.sinkd))))
+let s_sink = max(s_sink, vecmax(abs(v(xd.drive))))
+let s_sink = max(s_sink, vecmax(abs(v(xd.drive) - v(xd.sinkd))))
+let s_sense = vecmax(abs(v(vfl) - v(xd.m3)))
+let s_sense = max(s_sense, vecmax(abs(v(xd.g) - v(xd.m3))))
+let s_sense = max(s_sense, vecmax(abs(v(xd.m3) - v(xd.n3))))
+let s_sense = max(s_sense, vecmax(abs(v(xd.gc1) - v(xd.n3))))
+let s_sense = max(s_sense, vecmax(abs(v(xd.gc1) - v(xd.m3))))
+let s_sense = max(s_sense, vecmax(abs(v(xd.n3) - v(xd.drive))))
+let s_sense = max(s_sense, vecmax(abs(v(xd.qg) - v(xd.n3))))
+let s_sense = max(s_sense, vecmax(abs(v(xd.qg) - v(xd.drive))))
+let s_sense = max(s_sense, vecmax(abs(v(xd.m3) - v(vdda))))
+let s_sense = max(s_sense, vecmax(abs(v(xd.n3) - v(vdda))))
+let s_sense = max(s_sense, vecmax(abs(v(xd.hold) - v(xd.drive))))
+let s_sense = max(s_sense, vecmax(abs(v(xd.hold))))
 echo "stress_follower_v = $&s_f"
 echo "stress_cascode_v = $&s_c1"
 echo "stress_vcp_follower_v = $&s_fp"
@@ -152,7 +170,10 @@ echo "stress_sinks_v = $&s_snk"
 echo "stress_floor_v = $&s_fl"
 echo "stress_return_v = $&s_q"
 echo "stress_replica_v = $&s_rep"
+echo "stress_sink_v = $&s_sink"
+echo "stress_sense_v = $&s_sense"
 let stress_max_v = max(max(max(s_f, s_c1), max(s_fp, s_c2)), max(max(s_snk, s_fl), max(s_q, s_rep)))
+let stress_max_v = max(stress_max_v, max(s_sink, s_sense))
 echo "stress_max_v = $&stress_max_v"
 .endc
 .end

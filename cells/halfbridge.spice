@@ -74,12 +74,17 @@ xrl_r runr runb vssh rppd w=0.5u l=385u                 $ 200 k
 xrl_c runb vssa cap_cmim w=58u l=58u                     $ 5 pF, 1 us with the 200 k
 xrl2_n runl runb vssa vssh sg13_hv_nmos w=2u l=0.6u
 xrl2_p runl runb vdda vdda sg13_hv_pmos w=4u l=0.5u
+xrl3_n runlb runl vssa vssh sg13_hv_nmos w=1u l=0.6u
+xrl3_p runlb runl vdda vdda sg13_hv_pmos w=2u l=0.5u
 xls_en1 ls5 runl vssh vssh sg13_hv_nmos w=6u l=0.6u   $ as wide as the pull-down
 xls_en2 ls6 runl vssh vssh sg13_hv_nmos w=6u l=0.6u
-xls_n1 ls1 a ls5 vssh sg13_hv_nmos w=6u l=0.6u        $ overpowers the latch PMOS
-xls_n2 ls2 ab ls6 vssh sg13_hv_nmos w=6u l=0.6u
-xls_c1 ls3 vdda ls1 vssh sg13_hv_nmos w=24u l=0.6u ng=2 $ keeps the pull-down below VDDA; wide, so ls1 stays up while the heavy ls3 falls at 4.8 V
-xls_c2 ls4 vdda ls2 vssh sg13_hv_nmos w=24u l=0.6u ng=2
+* At the start of every command the cascode holds VDDH - VDDA plus its gate-source drop at the pull-down
+* current, because ls3 and ls4 (with the 150 fF on ln) have not moved yet. So the cascodes sit in isolated
+* p-wells, where they lose the body effect, and are wide, while the pull-downs are kept narrow.
+xls_n1 ls1 a ls5 vssh sg13_hv_nmos w=2u l=0.6u        $ narrow, still flips the latch at 2.7 V and ss -40 C
+xls_n2 ls2 ab ls6 vssh sg13_hv_nmos w=2u l=0.6u
+xls_c1 ls3 vdda ls1 ls1 sg13_hv_nmos w=48u l=0.6u ng=4 $ isolated
+xls_c2 ls4 vdda ls2 ls2 sg13_hv_nmos w=48u l=0.6u ng=4
 xls_p1 ls3 vfl lp lp sg13_hv_pmos w=60u l=0.5u ng=6   $ keeps the latch above VFL, own n-well; 40 times the latch PMOS, so it gets lp to VFL + 0.9 V at ss -40 C
 xls_p2 ls4 vfl ln ln sg13_hv_pmos w=60u l=0.5u ng=6
 
@@ -174,21 +179,29 @@ xrdp rdp rdp rp0 rp0 sg13_hv_pmos w=400u l=0.5u ng=40
 xbu3 rn0 bm1 vddh vddh sg13_hv_pmos w=4u l=2u                 $ lifts the VCN references 0.1 V above VDDA
 xron rn0 vdda vssh rppd w=0.5u l=77u                           $ 40 k
 xbd3 rp0c ib vssh vssh sg13_hv_nmos w=1u l=2u                  $ drops the VCP references 0.2 V below VFL
-xbd3c rp0 vdda rp0c vssh sg13_hv_nmos w=2u l=0.6u
+xbd3c rp0 vdda rp0c rp0c sg13_hv_nmos w=2u l=0.6u              $ isolated, because rp0 sits at VDDH in power-down
 xrop rp0 vfl vssh rppd w=0.5u l=154u                           $ 80 k
 xcrun run1 vdda cap_cmim w=142u l=142u                        $ 30 pF, holds the reference through the edge current of 20 k
 xcrdn rdn vdda cap_cmim w=142u l=142u
 xcrup rup vfl cap_cmim w=142u l=142u
 xcrdp rdp vfl cap_cmim w=142u l=142u
 
-* follower supplies, cut in power-down
-* VFL sits at VDDH in power-down, which turns the PMOS supply switches off, and bon opens the return.
+* Follower supplies, cut in power-down
+* VFL sits at VDDH in power-down, which turns the PMOS supply switches off. The return closes with run,
+* once VFL and the VCP references have come down from VDDH.
 xhs vhs vfl vddh vddh sg13_hv_pmos w=2000u l=0.5u ng=200       $ Y clamp supply
 xhm1 vhm1 vfl vddh vddh sg13_hv_pmos w=8000u l=0.5u ng=800     $ pull-up supply, one drop below VDDH
 xhm2 vhm vhm vhm1 vhm1 sg13_hv_pmos w=8000u l=0.5u ng=800      $ VCN pull-up supply, keeps it within 3.3 V when VCN is low
 xhm3 vhp vhp vhm vhm sg13_hv_pmos w=8000u l=0.5u ng=800        $ VCP pull-up supply, a second drop lower because VCP goes lower
 xlm1 vlm vlm vlm1 vlm1 sg13_hv_nmos w=8000u l=0.6u ng=800      $ isolated, keeps the pull-downs within 3.3 V
-xlm2 vlm1 bon vssh vssh sg13_hv_nmos w=8000u l=0.6u ng=800
+xlm2 vlm1 runl vssh vssh sg13_hv_nmos w=8000u l=0.6u ng=800
+* While the return is open, vlm is held between a threshold below VDDA and a threshold above vcp_off.
+* The VCP pull-down gate sits near VFL, which is at VDDH in power-down and takes about 20 us after bon
+* to come down, so a return near ground would put 4 V on that gate. Between bon and run the followers
+* are already supplied, and the clamp takes their current. After disable the outputs drift up to VDDH,
+* and vlm would go up with them.
+xlm_pk vdda runlb vlm vssh sg13_hv_nmos w=1u l=0.6u           $ leakage and park charge only
+xlm_cl vssh vcp_off vlm vlm sg13_hv_pmos w=4u l=0.5u          $ own n-well; off while running, where vlm sits near 0.5 V
 xchm vhm vssh cap_cmim w=116u l=116u                           $ 20 pF
 xchp vhp vssh cap_cmim w=116u l=116u
 xclm vlm vssh cap_cmim w=116u l=116u

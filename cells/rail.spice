@@ -23,7 +23,7 @@ XMs2off s2 bon vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 $ leakage only
 * The replica current runs through the 560 k resistor, so its gate sits one follower drop under the target.
 Xra vddh a vssh rppd w=0.5u l=1073u $ 2.15 k squares, 560 k at 4.8 uA
 Xca vddh a cap_cmim w=45u l=45u $ 3 pF, a follows battery steps and rises over 2 us at power-down
-XMr g g a a sg13_hv_pmos w=50u l=0.5u ng=5 $ replica at a quarter of the follower idle current
+XMr g g a a sg13_hv_pmos w=80u l=0.5u ng=8 $ replica, at the density of the follower and the sense follower
 Xrg vfl g vssh rppd w=0.5u l=3850u $ 7.7 k squares, 2 Meg, holds the gate at VFL when idle
 
 * VFL floor near 0.8 V
@@ -43,12 +43,38 @@ XMk2 k2 k2 k1 k1 sg13_hv_pmos w=2u l=0.5u ng=1 $ 0.7 V at 5 uA
 XMk3 g g k2 k2 sg13_hv_pmos w=2u l=0.5u ng=1 $ 0.7 V at 5 uA
 
 * VFL follower with cascode
-XMf m1 g vfl vfl sg13_hv_pmos w=200u l=0.5u ng=20 $ sinks 0.2 mA of gate charge with a small rise
-XMpc1 q gc1 m1 m1 sg13_hv_pmos w=200u l=0.5u ng=20 $ cascode, low drop at the same current
+* It pulls VFL down at enable. Once the sink loop runs, it carries only its replica current.
+XMf m1 g vfl vfl sg13_hv_pmos w=40u l=0.5u ng=8 $ replica density at 2.5 uA, leaves the rest of the pull-up current to the sink
+XMpc1 q gc1 m1 m1 sg13_hv_pmos w=200u l=0.5u ng=20 $ cascode
 Xrc1 vfl gc1 vssh rppd w=0.5u l=1000u $ 520 k, cascode gate 2.6 V under VFL
 Xrpu vddh vfl vssh rppd w=0.5u l=255u $ 133 k, 20 uA idle current, pulls VFL up when off
-Xcfl vddh vfl cap_cmim w=1155u l=1155u $ 2 nF, 260 pC edge within 0.13 V
+Xcfl vddh vfl cap_cmim w=447u l=447u $ 300 pF, carries the first nanoseconds of each edge until the sink has turned on
 Xpfl vfl vssh cparasitic c=2p $ routing to both predrivers
+
+* VFL sink
+* The sink gate follows every VFL edge through the coupling capacitor, and between edges the sense
+* follower integrates onto it. The sense follower sits at replica density, so the loop holds VFL at the
+* target however much gate charge the half-bridges return.
+XMsinkc vfl vdda sinkd vssh sg13_hv_nmos w=1000u l=0.6u ng=100 $ cascode, keeps VDDH off the sink in power-down and drops 0.15 V at the edge peaks
+XMsink sinkd drive vssh vssh sg13_hv_nmos w=4000u l=0.6u ng=400 $ about 12 mA for a 0.3 V rise of VFL
+XMsinkoff sinkd bon vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 $ parks the sink drain in power-down, where it floated to 2.95 V under VDDH at the fast corner on the stand-in
+Xcsink vfl drive cap_cmim w=183u l=183u $ 50 pF, four times the sink gate, so the gate takes most of each VFL step
+XMsense m3 g vfl vfl sg13_hv_pmos w=40u l=0.5u ng=8 $ replica density at the reference current
+XMsensec n3 gc1 m3 m3 sg13_hv_pmos w=100u l=0.5u ng=10 $ cascode, wide so its drop leaves the sense follower in saturation at the floor
+XMsensesw n3 qg drive vssh sg13_hv_nmos w=2u l=0.6u ng=1 $ closes with the follower return, once the sense cascode gate has left VDDH
+XMref drive ib vssh vssh sg13_hv_nmos w=1u l=2u ng=1 $ 2.5 uA reference
+XMm3off m3 bon vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 $ leakage only
+XMn3off n3 qg vdda vdda sg13_hv_pmos w=20u l=0.5u ng=2 $ takes the first ramp current, as the return park does
+
+* sink held off in power-down and for 7 us after enable
+* VFL is still far above its target then, and the sink cascode would see the battery.
+XMhold drive hold vssh vssh sg13_hv_nmos w=20u l=0.6u ng=2 $ takes the sense current at enable with the gate under 0.2 V
+Xrdelay bon delay vssa rppd w=0.5u l=3850u $ 2 Meg
+Xcdelay delay vssa cap_cmim w=58u l=58u $ 5 pF, 10 us with the 2 Meg
+XMholdp1 hold bon vdda vdda sg13_hv_pmos w=1u l=2u ng=1 $ long, limits the crossover current while delay rises
+XMholdp2 hold delay vdda vdda sg13_hv_pmos w=1u l=2u ng=1
+XMholdn1 hold bon holdn vssa sg13_hv_nmos w=1u l=2u ng=1
+XMholdn2 holdn delay vssa vssa sg13_hv_nmos w=1u l=2u ng=1
 
 * shared follower return
 * The return closes about 1 us after bon rises. The cascode gates need that long to leave VDDH,

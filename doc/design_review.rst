@@ -192,8 +192,9 @@ reading showed. A row whose fix is not built yet names the pending row that hold
      - The README has an area table made from the cells (python3 -m awabridge.area): 4.58 mm2 of MIM, 4.2 mm2
        of it in the rail and the divider. With the active gate drive the divider's decoupling fell from 2.16 nF
        to 400 pF and the rail's cascode levels from 1 nF to 150 pF each, while the half-bridges gained 400 pF
-       each. VFL's 2 nF remains.
-     - area table in the README; pending (mim-area)
+       each. VFL's 2 nF became 300 pF behind an NMOS sink that follows every edge, so the channel holds
+       1.52 mm2 of MIM. The kit's deck recommends 0.175 mm2 per chip (L1).
+     - area table in the README; rail bench; pending (mim-area)
    * - F9
      - Channel at the slow corner, VDDH 2.7 V, -40 C. VFL sits at its 0.87 V floor, which leaves 1.8 V for the
        high-side latch and predriver, and the high side never switches.
@@ -385,8 +386,11 @@ faults are in the mode changes, the small devices around the stack and the power
      - Every P command at 4.8 V. The level-shifter NMOS cascodes overshoot to 3.25 to 3.57 V while the heavy
        ls3 and ls4 lag the pull-downs.
      - high
-     - Open: slower pull-down edges, less capacitance on ls3 and ls4, or two cascodes.
-     - pending (output-stage)
+     - The overshoot is VDDH - VDDA plus the cascode's gate-source drop at the pull-down current, so the
+       cascodes moved into isolated p-wells on their sources (no body effect) at twice the width, and the
+       pull-downs to a third (2 um, which still flips the latch at 2.7 V, slow, -40 C). On the level shifter
+       alone the cascode peak fell from 3.38, 3.55 and 3.23 V to 2.97, 3.18 and 2.77 V (typical, slow, fast).
+     - halfbridge_stress
    * - E3
      - Enable at 4.8 V. The bon-gated P-sense return pulls ps2 to ground while VFL still sits at VDDH, and
        xps_pc holds 4.8 V.
@@ -398,9 +402,11 @@ faults are in the mode changes, the small devices around the stack and the power
        and settle at 2.5 uA, so VCP reaches 4 V while the output is low (Pcasc 4.4 V) and sits 1.2 V high at
        the first edges.
      - high
-     - The network rail legs now return to VFL. Open: hold the VCP chain at its enabled levels in
-       power-down or precharge it at enable, and hold run until it has settled.
-     - pending (stress row, enable phase)
+     - The network rail legs now return to VFL, and the follower return closes with run instead of bon,
+       once VFL and the VCP references have come down. While it is open, vlm is parked between a threshold
+       below VDDA and a threshold above vcp_off, so the VCP pull-down never sees a return near ground with
+       its gate near VDDH.
+     - halfbridge_stress, enable phase
    * - E5
      - Disable at 4.8 V. VCP rises with VFL through the reference caps and the charged VCP pull-up supply
        while the output is still low (Pcasc gate-drain 3.86 V).
@@ -411,8 +417,11 @@ faults are in the mode changes, the small devices around the stack and the power
      - Disable with current into the output. The pull-down return opens with bon, so VCN and X float up
        (Nsw 3.76 V).
      - high
-     - Open: keep the return closed until the coil current has decayed.
-     - pending (stress row, disable phase)
+     - The return now opens with run, and Nsw stays on until bon falls 18 to 26 us after run, by which time
+       the coil current (about 4 us) has decayed; the vlm park holds X at 2.78 V on a 400 us disable run.
+       Not yet shown on a bench whose disable phase reaches bon: the half-bridge bench ends 20 us after en
+       falls.
+     - pending (output-stage)
    * - E7
      - Idle at 580 kHz, 3.6 V, tt. The two half-bridges alone draw 10.5 mW, more than the channel's 10 mW.
      - high

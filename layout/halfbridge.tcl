@@ -10,7 +10,7 @@ set halfbridge_assembly 1
 set layout_folder [file dirname [file normalize [info script]]]
 source [file join $layout_folder hb_gates.tcl]
 load hb_gates -silent
-foreach name {vcn vcp out x y vssh bon vddh vfl vdda ib vcn_on vcp_on vcn_off vcp_off nk pk} {
+foreach name {vcn vcp out x y vssh runl vddh vfl vdda runlb ib vcn_on vcp_on vcn_off vcp_off nk pk} {
     findlabel $name
     set gates_pin($name) [lrange [box values] 0 1]
 }
@@ -362,11 +362,11 @@ proc gate_pin {name} {
     list [expr {$gates_x + $x}] $y
 }
 
-# Shared supplies and enables under both blocks
+# Shared supplies and run signals under both blocks
 # Each net has a Metal4 strap of its own below y = 0, reached from the drive trunk going down and by a
 # Metal3 riser under the pin of hb_gates.
 set level -4.0
-foreach net {vssh bon vddh vfl vdda} {
+foreach net {vssh runl vddh vfl vdda runlb} {
     set x [trunk $net]
     set half [expr {max([drive::width $net], 0.3) / 2.0}]
     lassign [gate_pin $net] px

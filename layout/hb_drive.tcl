@@ -422,13 +422,18 @@ lappend drive_rows [concat [drive::fingers xnh2b nmos 0.6 1 {nh nsb vssh vssh}] 
     {mos xps_nc nmos 2 0.6 1 ps2b vdda ps3 vssh}
     {mos xrl_n nmos 2 0.6 1 runb run vssa vssh}
     {mos xrl2_n nmos 2 0.6 1 runl runb vssa vssh}
+    {mos xrl3_n nmos 1 0.6 1 runlb runl vssa vssh}
     {mos xai_n nmos 4 0.6 1 ab a vssa vssh}
     {mos xls_en1 nmos 6 0.6 1 ls5 runl vssh vssh}
-    {mos xls_n1 nmos 6 0.6 1 ls1 a ls5 vssh}
-    {mos xls_c1 nmos 12 0.6 2 ls3 vdda ls1 vssh}
+    {mos xls_n1 nmos 2 0.6 1 ls1 a ls5 vssh}
+    {iso}
+    {mos xls_c1 nmos 12 0.6 4 ls3 vdda ls1 ls1}
+    {end}
     {mos xls_en2 nmos 6 0.6 1 ls6 runl vssh vssh}
-    {mos xls_n2 nmos 6 0.6 1 ls2 ab ls6 vssh}
-    {mos xls_c2 nmos 12 0.6 2 ls4 vdda ls2 vssh}
+    {mos xls_n2 nmos 2 0.6 1 ls2 ab ls6 vssh}
+    {iso}
+    {mos xls_c2 nmos 12 0.6 4 ls4 vdda ls2 ls2}
+    {end}
 }]
 
 lappend drive_rows {
@@ -459,6 +464,7 @@ lappend drive_rows {
     {mos xps_park3 pmos 1 0.5 1 ps3 bon vdda vdda}
     {mos xrl_p pmos 2 0.5 1 runr run vdda vdda}
     {mos xrl2_p pmos 4 0.5 1 runl runb vdda vdda}
+    {mos xrl3_p pmos 2 0.5 1 runlb runl vdda vdda}
     {mos xai_p pmos 10 0.5 1 ab a vdda vdda}
     {mos xls_park1 pmos 1 0.5 1 ls1 bon vdda vdda}
     {mos xls_park2 pmos 1 0.5 1 ls2 bon vdda vdda}

@@ -273,10 +273,24 @@ proc isolate {name} {
     return [expr {$cx - $ring_edge - 1.445}]
 }
 
+# Isolation box around a small device, drawn as for a column. It returns the box's left edge.
+proc isolate_small {x y width length} {
+    set left [expr {$x - 0.15}]
+    set bottom [expr {$y - 0.15}]
+    set right [expr {$x + 1.55 + $length}]
+    set top [expr {$y + $width + 1.33}]
+    rect pwell [expr {$left - 0.7}] [expr {$bottom - 0.7}] [expr {$right + 0.7}] [expr {$top + 0.7}]
+    box {*}[lmap value [list [expr {$left - 1.445}] [expr {$bottom - 1.445}] \
+        [expr {$right + 1.445}] [expr {$top + 1.445}]] {format %.3fum $value}]
+    sg13g2::hvdeep_nwell_draw
+    return [expr {$left - 1.445}]
+}
+
 # Small device with its own guard ring. Source and drain come up in Metal4 from the middle of their
 # stripes, the gate from the lower gate bar. The source is joined to the ring in Metal2 when tied.
 # The generator's Metal2 gate bars end 0.15 um from the stripes (M2.b), so the gate gets its own via, no
-# taller than the Metal1 bar, which sits 0.18 um from the ring (M1.b).
+# taller than the Metal1 bar, which sits 0.18 um from the ring (M1.b). At 0.5 um length the stripes'
+# Metal2 ends 0.19 um beside the pad, so the pad reaches down over the ring instead of up (M2.b).
 proc small {name model width length x y tied} {
     box ${x}um ${y}um ${x}um ${y}um
     magic::gencell sg13g2::$model $name w $width l $length nf 1 m 1 guard 1 conn_gates 1 viagate 0 doports 0
@@ -289,8 +303,8 @@ proc small {name model width length x y tied} {
     }
     set gate_x [expr {($source_x + $drain_x) / 2.0}]
     rect via1 [expr {$gate_x - 0.15}] [expr {$y + 0.265}] [expr {$gate_x + 0.15}] [expr {$y + 0.475}]
-    rect metal2 [expr {$gate_x - 0.15}] [expr {$y + 0.12}] [expr {$gate_x + 0.15}] [expr {$y + 0.62}]
-    return [dict create s [list $source_x $middle] d [list $drain_x $middle] g [list $gate_x [expr {$y + 0.37}]]]
+    rect metal2 [expr {$gate_x - 0.15}] [expr {$y - 0.05}] [expr {$gate_x + 0.15}] [expr {$y + 0.475}]
+    return [dict create s [list $source_x $middle] d [list $drain_x $middle] g [list $gate_x [expr {$y + 0.225}]]]
 }
 
 # Metal2 terminal up to Metal4, with pads large enough for the minimum area rules (M2.d, M3.d)
@@ -460,7 +474,7 @@ tie xlm1 below
 tie xhm3 above
 tie xhm2 above
 tie xhm1 above
-set bon_bus [gate_bus xlm2]
+set runl_bus [gate_bus xlm2]
 set vlm_gate [gate_bus xlm1 [lindex [dev xlm1 above] 1]]
 set vhp_gate [gate_bus xhm3 [lindex [dev xhm3 below] 0]]
 set vhm_gate [gate_bus xhm2 [lindex [dev xhm2 below] 0]]
@@ -527,7 +541,7 @@ set bias {
     xbd3 sg13_hv_nmos 1 2 1 vssh ib rp0c
     xbp1c sg13_hv_nmos 2 0.6 0 bm1c vdda bm1
     xbd2c sg13_hv_nmos 2 0.6 0 rdpc vdda rdp
-    xbd3c sg13_hv_nmos 2 0.6 0 rp0c vdda rp0
+    xbd3c sg13_hv_nmos 2 0.6 1 rp0c vdda rp0
     xbpd sg13_hv_pmos 4 2 1 vddh bm1 bm1
     xbu1 sg13_hv_pmos 4 2 1 vddh bm1 run1
     xbu2 sg13_hv_pmos 4 2 1 vddh bm1 rup
@@ -549,7 +563,8 @@ proc reach {key x} {
     }
 }
 foreach {name model width length tied source gate drain} $bias {
-    set pins [small $name $model $width $length [expr {470.0 + 8 * $index}] $row_y $tied]
+    set bias_x($name) [expr {470.0 + 8 * $index}]
+    set pins [small $name $model $width $length $bias_x($name) $row_y $tied]
     riser $gate [dict get $pins g] [dict get $below_tracks $gate]
     reach below_$gate [lindex [dict get $pins g] 0]
     riser $source [dict get $pins s] [dict get $above_tracks $source]
@@ -563,6 +578,15 @@ foreach {name model width length tied source gate drain} $bias {
     }
     incr index
 }
+
+# VCP reference cascode in its own p-well, ring to the VDDH track
+set left [isolate_small $bias_x(xbd3c) $row_y 2 0.6]
+set y [expr {$row_y + 1.6}]
+set track [dict get $above_tracks vddh]
+stack vddh $left $y 1 4 0.4
+vertical vddh metal4 $left $y $track 0.4
+stack vddh $left $track 4 5 0.4
+reach above_vddh $left
 
 # Replica references and their supplies
 lassign [chain 38.5 2 545.0 128.0] head_rn0 head_vdda
@@ -578,7 +602,7 @@ reach above_vfl [lindex $head_vfl 0]
 
 # Channel trunks in Metal4
 set trunk(vssh) 439.0
-set trunk(bon) 450.0
+set trunk(runl) 450.0
 set trunk(vddh) 455.0
 set trunk(vfl) 461.0
 set trunk(ib) 466.5
@@ -647,6 +671,31 @@ drop vcp $head_vcp [middle [dev xmup above]]
 drop vcn_off $head_vcn_off 0.2 0
 drop vcp_off $head_vcp_off 0.2 0
 
+# Return park and clamp, between the followers and the VLM trunk
+# Both sources go up to one VLM track onto the trunk. VDDA comes down to the X clamp's VDDA line at the
+# bottom edge, and runlb enters from the bottom edge.
+set park [small xlm_pk sg13_hv_nmos 1 0.6 198.0 12.0 0]
+set clamp [small xlm_cl sg13_hv_pmos 4 0.5 203.0 12.0 1]
+lassign [dict get $park g] runlb_x y
+terminal $runlb_x $y
+vertical runlb metal4 $runlb_x 0.15 $y 0.3
+riser vcp_off [dict get $clamp g] 9.0
+horizontal vcp_off metal5 9.0 [lindex $head_vcp_off 0] [lindex [dict get $clamp g] 0] 0.5
+stack vcp_off [lindex $head_vcp_off 0] 9.0 4 5 0.4
+riser vlm [dict get $park s] 18.0
+riser vlm [dict get $clamp s] 18.0
+horizontal vlm metal5 18.0 [lindex [dict get $park s] 0] $trunk(vlm) 0.5
+stack vlm $trunk(vlm) 18.0 4 5 1.0
+set vdda_x 207.5
+riser vdda [dict get $park d] 20.5
+horizontal vdda metal5 20.5 [lindex [dict get $park d] 0] $vdda_x 0.5
+stack vdda $vdda_x 20.5 4 5 1.0
+vertical vdda metal4 $vdda_x 1.0 20.5 1.0
+stack vdda $vdda_x 1.0 4 5 1.0
+riser vssh [dict get $clamp d] 22.0
+horizontal vssh metal5 22.0 [lindex [dict get $clamp d] 0] $trunk(vssh) 0.5
+stack vssh $trunk(vssh) 22.0 4 5 1.0
+
 # Follower buses to the trunks between the first two columns
 set drop_left 185.0
 set drop_right 255.0
@@ -698,11 +747,11 @@ stub vddh 480.0 [middle [dev xhs below]] $trunk(vddh) 2.0
 set vssh_bus [middle [dev xlm2 below]]
 via via3 $trunk(vssh) $vssh_bus 1.0
 
-# BON and VFL gates
+# Return switch and VFL gates
 set y [expr {([dev xlm2 bottom] + [dev xlm2 top]) / 2.0}]
-rect metal3 [expr {[lindex $bon_bus 1] - 0.5}] [expr {$y - 0.5}] [expr {$trunk(bon) + 0.5}] [expr {$y + 0.5}]
-via via3 $trunk(bon) $y 1.0
-vertical bon metal4 $trunk(bon) 0.5 $y 1.0
+rect metal3 [expr {[lindex $runl_bus 1] - 0.5}] [expr {$y - 0.5}] [expr {$trunk(runl) + 0.5}] [expr {$y + 0.5}]
+via via3 $trunk(runl) $y 1.0
+vertical runl metal4 $trunk(runl) 0.5 $y 1.0
 set y [expr {([dev xhm1 bottom] + [dev xhm1 top]) / 2.0}]
 rect metal3 [expr {[lindex $vfl_bus 1] - 0.5}] [expr {$y - 0.5}] [expr {$trunk(vfl) + 0.5}] [expr {$y + 0.5}]
 via via3 $trunk(vfl) $y 1.0
@@ -738,7 +787,7 @@ via via2 $ring_x $vdda_ring 0.4
 via via3 $ring_x $vdda_ring 0.4
 vertical vdda metal4 $ring_x $vdda_ring 1.0 0.4
 stack vdda $ring_x 1.0 4 5 0.4
-horizontal vdda metal5 1.0 $ring_x 598.0 1.0
+horizontal vdda metal5 1.0 $vdda_x 598.0 1.0
 
 # X and Y up to the top metal and across to the left edge
 set x_bus [middle [dev xxc below]]
@@ -849,7 +898,7 @@ pin out metal6 0.3 105.0
 pin x metal7 0.3 54.5
 pin y metal7 0.3 198.0
 foreach {name x} [list vcn_off [lindex $head_vcn_off 0] vcp_off [lindex $head_vcp_off 0] vssh $trunk(vssh) \
-        bon $trunk(bon) vddh $trunk(vddh) vfl $trunk(vfl) ib $trunk(ib) vcn_on 574.0 vcp_on 581.0] {
+        runl $trunk(runl) runlb $runlb_x vddh $trunk(vddh) vfl $trunk(vfl) ib $trunk(ib) vcn_on 574.0 vcp_on 581.0] {
     pin $name metal4 $x 0.1
 }
 pin vdda metal5 596.0 0.1

@@ -1,6 +1,5 @@
 import concurrent.futures
 import json
-import os
 from pathlib import Path
 
 import pytest
@@ -101,33 +100,34 @@ def test_missing_limited_build_fails(kit, tmp_path):
         standin.compose("vf", "typical", {}, tmp_path / "run", tmp_path / "absent.osdi")
 
 
-# The limited build against the kit's build on block benches where both run: a DC sweep, an operating
-# point with AC, and a short transient. Both runs are composed alike and differ only in the PSP build.
+# The limited build against the kit's build on block benches where both run: a DC sweep, operating points,
+# one with AC, and a short transient. Both runs are composed alike and differ only in the PSP build.
+# Since vf takes its levels from the real bias, divider and rail, the kit's build finds no operating point
+# for it in power-down (the limited build does), so that case is a listed miss.
+VF_MISS = "the kit's PSP build finds no operating point for vf with the real bias, divider and rail in power-down"
 EQUAL = [
-    ("vf", {}, {"vhigh": 1e-4, "vlow": 1e-4}),
+    pytest.param("vf", {}, {"vhigh": 1e-4, "vlow": 1e-4}, marks=pytest.mark.xfail(reason=VF_MISS, strict=True)),
+    ("mismatch_network", {}, {"gain3": 1e-4, "gain0": 1e-4}),
     ("ota_ac", {}, {"ivdda_ua": 1e-4, "a0_db": 1e-4, "ugb_mhz": 1e-4, "ph_ugb": 1e-4, "cmrr_db": 1e-3,
                     "out_high_v": 1e-4, "out_low_v": 1e-4}),
     ("carrier", {"fsel": 0}, {"freq_khz": 1e-4, "startup_us": 1e-3, "vmin": 1e-3, "vmax": 1e-3, "ivdda_ua": 1e-3}),
 ]
 
 
-def test_limited_build_gives_the_kit_figures(tmp_path):
+@pytest.mark.parametrize("bench, at, tolerances", EQUAL)
+def test_limited_build_gives_the_kit_figures(tmp_path, bench, at, tolerances):
     if not standin.LIMITED.is_file():
         pytest.fail(f"{standin.LIMITED} is missing: run make psp first")
     kit_psp = standin.kit_models() / "osdi" / "psp103.osdi"
 
-    def one(bench, at, build, psp):
-        return standin.compose(bench, "typical", at, tmp_path / f"{bench}_{build}", psp).run()
+    def one(build, psp):
+        return standin.compose(bench, "typical", at, tmp_path / build, psp).run()
 
-    jobs = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=min(6, os.cpu_count() or 1)) as pool:
-        for bench, at, _ in EQUAL:
-            for build, psp in (("kit", kit_psp), ("limited", standin.LIMITED)):
-                jobs[bench, build] = pool.submit(one, bench, at, build, psp)
-    for bench, _, tolerances in EQUAL:
-        kit_figures, limited_figures = jobs[bench, "kit"].result(), jobs[bench, "limited"].result()
-        for name, tolerance in tolerances.items():
-            assert limited_figures[name] == pytest.approx(kit_figures[name], rel=tolerance), (bench, name)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        kit, limited = pool.submit(one, "kit", kit_psp), pool.submit(one, "limited", standin.LIMITED)
+        kit_figures, limited_figures = kit.result(), limited.result()
+    for name, tolerance in tolerances.items():
+        assert limited_figures[name] == pytest.approx(kit_figures[name], rel=tolerance), name
 
 
 # Corners from a file of their own

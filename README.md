@@ -12,15 +12,16 @@ awabridge is a filterless class-D speaker driver IP in IHP SG13G2. One bridge-ti
 
 ## Results
 
-Every figure is from the schematic; of the layout only the half-bridge's output stack is drawn so far. Two kinds of run make them. `signoff run` on signoff/awabridge.toml runs every bench on the kit's PSP build, and that is what signs off. The channel decks die there within 1 to 40 us (the kit's compiled PSP has no Newton limiting), so they also run on the stand-in: the same deck at the same corner on a PSP build with Newton limiting, differing in nothing else (below). A row that is not met in `signoff run` stands in signoff/pending with its reason and, for the channel rows, the stand-in's figure.
+The channel's figures are from the schematic. The half-bridge is drawn whole (doc/halfbridge_layout.png) and signoff/halfbridge.toml judges it alone, extracted. Two kinds of run make the figures. `signoff run` on the two configurations runs every bench on the kit's PSP build, and that is what signs off. The channel decks die there within 1 to 40 us (the kit's compiled PSP has no Newton limiting), so they also run on the stand-in: the same deck at the same corner on a PSP build with Newton limiting, differing in nothing else (below). A row that is not met in `signoff run` stands in signoff/pending with its reason and, for the channel rows, the stand-in's figure.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
 | sine_typical, 1 kHz gain error at half full scale | within 0.5 dB | -0.025 dB with the first output stage (stand-in, plot in doc/sine_typical.png), not rerun with the present one; signoff: the kit build stops at 8.6 us | sine, typical (stand-in) |
-| gain, DC gain error at +-50 % full scale | within 0.5 dB | -0.034 dB at typical, 150 kHz, VDDH 3.6 V, gain 3, with the present output stage (stand-in, CI); the other 23 runs not made yet; signoff: the kit build stops every run, at 8.65 us at typical | gain, typical (stand-in in CI) |
-| stress, largest device voltage at VDDH 4.8 V | 3.3 V | half-bridge bench with real neighbours: 3.41 V typical, 3.58 V slow, 3.27 V fast while switching 0.36 A (level-shifter cascodes; Psw on the first edges at slow), 3.6 to 4.15 V at enable (VCP pull-down); the first output stage gave 5.06 to 5.29 V on the channel | halfbridge_stress, every corner (stand-in) |
-| efficiency at 300 mW, slow, 85 C | at least 75 % | 83.7 % at 320 mW with the first output stage (stand-in, schematic half-bridge; the row asks for the extracted one), not rerun | efficiency, slow, 85 C, VDDH 3.6 V (stand-in) |
-| idle power, 580 kHz | at most 10 mW | 6.12 mW with the first output stage (stand-in), not rerun; the review of the present stage puts its two half-bridges alone at 10.5 mW; signoff: the kit build stops at 4.2 us | idle, typical, fsel 1 (stand-in) |
+| gain, DC gain error at +-50 % full scale | within 0.5 dB | -0.034 dB at typical, 150 kHz, VDDH 3.6 V, gain 3 (stand-in, CI) and +0.032 dB at fast, 580 kHz, VDDH 4.8 V, gain 1 (stand-in); at slow, 2.7 V the run gave no figure because its window ran past the input step with the slower carrier (the bench now averages 8 periods); the other 21 runs are not made yet; signoff: the kit build stops every run, at 8.65 us at typical | gain (stand-in; typical in CI) |
+| stress, largest device voltage at VDDH 4.8 V | 3.3 V | half-bridge bench with real neighbours, present cells: 3.22 V typical, 3.25 V fast, 3.58 V slow (Psw on the first P turn-off, and Pcasc 3.47 V at enable); the channel deck with the cells before the level-shifter and enable fixes: 4.15 V typical, 4.57 V fast at enable, its operating point fails at slow | halfbridge_stress, every corner (stand-in); stress, typical and fast (stand-in) |
+| bridge_stress, drawn half-bridge alone | 3.3 V | before the level-shifter and enable fixes, extracted, kit's build: 4.21 V typical, 5.09 V slow, 4.47 V fast, all at enable; the present layout's figures are printed by CI | bridge_stress (signoff/halfbridge.toml) |
+| efficiency at 300 mW, slow, 85 C | at least 75 % | 83.9 % at 321 mW with the present output stage, schematic half-bridge (stand-in; the row asks for the extracted one) | efficiency, slow, 85 C, VDDH 3.6 V (stand-in) |
+| idle power, 580 kHz | at most 10 mW | 14.07 mW with the present output stage (stand-in; 6.12 mW with the first), missed: one half-bridge draws about 5.2 mW at idle (doc/notes/halfbridge-idle-power.md); signoff: the kit build stops at 4.2 us | idle, typical, fsel 1 (stand-in) |
 | powerdown_current, fast, 85 C | at most 5 uA | 3.30 uA (VDDA draws 9.4 uA) | powerdown, fast (signoff sim) |
 | ota_phase_margin | at least 60 deg | 88.7 deg, worst of 12 runs (3 corners, fsel 0 and 1, gsel 0 and 3) | ota_loop, all corners |
 | gmc_phase_margin | at least 60 deg | 72.0 deg, worst of 6 runs (fast, fsel 1) | gmc_loop, all corners |
@@ -33,14 +34,16 @@ Block figures measured on the way (schematic):
 
 | Figure | Result | Run |
 |---|---|---|
-| Stack resistance at 0.37 A, VDDH 3.6 V, slow, 85 C | N stack 0.44 ohm, P stack 0.56 ohm | stack, slow, temp 85 |
-| Junction drop of the stacks at 0.37 A, slow, -40 C | 1.11 V below VSSH, 1.14 V above VDDH | vf, slow |
-| Half-bridge at VDDH 2.7 V, slow, -40 C | switches: Psw gate 0.61 to 2.80 V, 0.20 A each way in the coil, output edges 9.9 ns rise and 12.3 ns fall (10 to 90 %) | halfbridge, slow, vddh 2.7 (stand-in) |
+| Stack resistance at 0.37 A, VDDH 2.7 V, slow, 85 C, levels from the real bias, divider and rail | N stack 0.40 ohm, P stack 0.65 ohm | stack, slow, temp 85 (stand-in) |
+| Junction drop of the stacks at 0.37 A in power-down, slow, -40 C, real neighbours | 0.93 V below VSSH, 0.86 V above VDDH (the kit's build finds no operating point) | vf, slow (stand-in) |
+| Half-bridge at VDDH 2.7 V, slow, -40 C | switches with 0.20 A each way in the coil; output rise 15.9 ns and fall 12.8 ns with the rail's 300 pF (9.9 and 12.3 ns with 2 nF), Psw gate down to 0.51 V | halfbridge, slow, vddh 2.7 (stand-in, rail change alone) |
 | Power-down at VDDH 4.8 V, fast, 85 C | largest device voltage 3.13 V, VDDH 3.26 uA | powerdown_stress, fast (stand-in) |
 | Output stack, target gate functions | 3.36 V slow, 3.17 V fast, 3.23 V typical, 0.37 A each way | stack_drive (stand-in) |
 | OTA open-loop gain, CMRR at 217 Hz | 87 dB, 110 dB | ota_ac, typical |
 | Carrier frequency, fsel 0 and 1 | 152.5 and 567 kHz (typical), 126.6 and 472.8 kHz (slow), 185.9 and 688.6 kHz (fast) | carrier, all corners |
 | Comparator delay, A-to-B match | 15.6 ns, 2.9 ns (limit 1 ns missed) | comparator, typical |
+| VFL bump on each P turn-on, both half-bridges at 580 kHz | 372 mV typical, 279 mV slow, 431 mV fast with 300 pF and the sink | rail, all corners |
+| Drawn half-bridge | 1,592 x 786 um, LVS matched, DRC clean but for the chip-total MIM recommendation | make layout, signoff/halfbridge.toml |
 | Carrier VDDA current in power-down, fast, 85 C | 0.011 uA | carrier alone, source-stepped DC point, then 20 us of transient |
 
 ## Area
@@ -51,20 +54,20 @@ Estimated by `python3 -m awabridge.area` from the device sizes in cells/, with t
 |---|---|---|---|---|---|
 | bias | 1 | 880 um2 | 1,905 um2 | 10,363 um2 | 15,933 um2 |
 | divider | 1 | 323 um2 | 3,478 um2 | 0.272 mm2 | 0.280 mm2 |
-| rail | 1 | 1,312 um2 | 11,458 um2 | 1.575 mm2 | 1.600 mm2 |
+| rail | 1 | 6,900 um2 | 14,077 um2 | 0.458 mm2 | 0.500 mm2 |
 | network | 1 | 1,201 um2 | 27,104 um2 | 0.145 mm2 | 0.202 mm2 |
 | ota | 1 | 2,362 um2 | 2,601 um2 | 740 um2 | 10,666 um2 |
 | gmc | 1 | 1,152 um2 | 4,743 um2 | 45,976 um2 | 57,766 um2 |
 | carrier | 1 | 1,083 um2 | 4,243 um2 | 47,085 um2 | 57,737 um2 |
 | comparator | 2 | 891 um2 | 1,975 um2 | 0 um2 | 5,733 um2 |
 | halfbridge | 2 | 0.206 mm2 | 11,187 um2 | 0.272 mm2 | 0.707 mm2 |
-| channel total | 11 | 0.423 mm2 | 81,858 um2 | 2.641 mm2 | 3.650 mm2 |
+| channel total | 11 | 0.429 mm2 | 84,477 um2 | 1.524 mm2 | 2.551 mm2 |
 
-The half-bridges now hold their cascode gates actively, so the divider's decoupling fell from 2.16 nF to 400 pF and the rail's cascode levels from 1 nF to 150 pF each, while each half-bridge gained about 400 pF of drive networks, slope capacitors and reference decoupling. Most of what is left is VFL's 2 nF in the rail. The aim is still well under 1.5 mm2.
+The half-bridges now hold their cascode gates actively, so the divider's decoupling fell from 2.16 nF to 400 pF and the rail's cascode levels from 1 nF to 150 pF each, while each half-bridge gained about 400 pF of drive networks, slope capacitors and reference decoupling. VFL's 2 nF has since become 300 pF behind an NMOS sink in the rail (doc/notes/rail-vfl-sink.md), so the channel holds 1.52 mm2 of MIM. The aim is well under 1.5 mm2, and the kit's DRC deck recommends at most 0.175 mm2 per chip, which one drawn half-bridge alone exceeds (0.264 mm2).
 
 ## Where the channel stands
 
-On the stand-in, with the first output stage, the channel ran through enable and switched with the loop closed: 1 kHz gain within 0.03 dB of 3, DC gain at the highest gain code within 0.04 dB, 6.1 mW idle at 580 kHz and 83.7 % efficiency at 320 mW (slow, 85 C). That stage put 5.0 to 5.3 V on Psw at VDDH 4.8 V. The output stage has since been rebuilt (doc/output_stage.md): each cascode gate is driven by a class-AB follower pair whose gates ride the output and the switch requests, slope capacitors set the edges, hold-offs keep the off switch off, and clamps bound the mid nodes. The high side now switches at VDDH 2.7 V at the slow corner, and the level shifter and P sense are parked in power-down. On the half-bridge bench with real neighbours the largest device voltage while switching is 3.27 to 3.58 V, and 3.6 to 4.15 V at enable. The channel decks other than the CI gain run have not been rerun with the new stage. The open faults stand in signoff/pending.
+On the stand-in, with the first output stage, the channel ran through enable and switched with the loop closed: 1 kHz gain within 0.03 dB of 3, DC gain at the highest gain code within 0.04 dB and 6.1 mW idle at 580 kHz. That stage put 5.0 to 5.3 V on Psw at VDDH 4.8 V. The output stage has since been rebuilt (doc/output_stage.md): each cascode gate is driven by a class-AB follower pair whose gates ride the output and the switch requests, slope capacitors set the edges, hold-offs keep the off switch off, and clamps bound the mid nodes. With it the channel gives 83.9 % at 321 mW (slow, 85 C) and DC gain within 0.04 dB at typical and fast, but 14.1 mW at idle, over the 10 mW limit. On the half-bridge bench with real neighbours the largest device voltage is 3.22 V at typical and 3.25 V at fast through enable, switching and disable, and 3.58 V at slow, where Psw takes the first P turn-off after run. The half-bridge is drawn whole and matches its schematic. The open items stand in signoff/pending.
 
 ## Setting up and running
 
@@ -77,7 +80,7 @@ make channel   # installs the Python packages, builds the limited PSP, runs the 
 make test      # installs the Python packages, builds the limited PSP and runs the tests
 ```
 
-`make layout` draws the half-bridge's output stack and extracts and matches it, `make layout-drc` runs the kit's KLayout deck on it, `make signoff` runs the whole sign-off configuration, and `make bench BENCH=ota_loop CORNER=slow` runs one bench at one corner. `make channel-runs` runs every channel run of benches/channel_runs.txt on the stand-in (about 30 h of CPU) and `make record` writes their table to doc/channel-runs.md. `make sine` runs the 1 kHz deck alone. `make crossings` runs each block's shortest bench at the crossing corners of benches/crossings.toml and writes doc/crossings.md, and `make mismatch` runs the fixed-seed mismatch samples of the matched blocks into build/mismatch. CI (.ci/run) runs the tests, then `signoff run` on every configuration under signoff/ beside one stand-in channel run (gain at typical), prints that run's figures and then signoff/pending.
+`make layout` draws the half-bridge (the output stack, the drive block on its left and the cascode gate drivers on its right), extracts and matches the stack and the whole cell, and merges the parallel fingers of the extracted netlist into build/layout/halfbridge_merged.spice, which signoff/halfbridge.toml simulates. `make layout-drc` runs the kit's KLayout deck on it (it reports the chip-total MIM recommendation, MIM.gR, and so exits with an error), `make signoff` runs the whole sign-off configuration, and `make bench BENCH=ota_loop CORNER=slow` runs one bench at one corner. `make channel-runs` runs every channel run of benches/channel_runs.txt on the stand-in (about 30 h of CPU) and `make record` writes their table to doc/channel-runs.md. `make sine` runs the 1 kHz deck alone. `make crossings` runs each block's shortest bench at the crossing corners of benches/crossings.toml and writes doc/crossings.md, and `make mismatch` runs the fixed-seed mismatch samples of the matched blocks into build/mismatch. CI (.ci/run) starts one stand-in channel run (gain at typical) and `signoff run` on signoff/awabridge.toml beside the tests, then `signoff run` on signoff/halfbridge.toml, which needs the layout that the tests draw, and prints the logs, the stand-in's figures and signoff/pending.
 
 ## The stand-in
 
@@ -105,21 +108,26 @@ Block benches, wall time on one core while designing:
 | ota_loop, gmc_loop and carrier, all 24 runs on 3 cores | 1 min 51 s in all |
 | halfbridge, both half-bridges with bias, divider and rail, 100 us at a 2 ns maximum step (stand-in) | 17 to 25 min |
 | stack_drive, both current directions, 300 ns | under 1 min |
-| make layout (Magic, then signoff extract of the stack) | about 3 min |
-| make layout-drc (the kit's KLayout deck on one thread) | about 4 min |
-| stack, vf | under 10 s |
+| make layout (Magic, then signoff extract of the stack and of the whole half-bridge, and the merge) | about 15 min |
+| make layout-drc (the kit's KLayout deck on one thread) | about 9 min |
+| signoff run on signoff/halfbridge.toml, 3 jobs (DRC, LVS and PEX about 13 min side by side, bridge_stress at three corners on the kit's build 24 min, the layout fault 14 min) | about 50 min |
+| stack, 34 us through enable with the real neighbours (stand-in) | about 5 min |
+| bridge_stress, one half-bridge, 96 us (stand-in, schematic) | about 7 min |
+| vf | under 1 min |
 | rail | 3 to 3.5 min |
 | powerdown, 60 us in power-down | about 7 min |
-| stand-in equivalence test (six block runs on up to 6 cores) | about 50 s |
+| stand-in equivalence test (four benches on both builds, two runs at a time) | about 3.5 min |
 
 Channel decks on the stand-in, CPU time of one run (each run on one core, so wall time is close to it):
 
 | Run | Simulated | CPU | CPU per simulated us |
 |---|---|---|---|
-| gain, typical, 150 kHz | 279 us | 2,745 s | 9.8 s |
-| idle, typical, 580 kHz | 139 us | 2,660 s | 19 s |
-| stress, fast | 165 us | 1,630 s | 9.9 s |
-| efficiency, slow, 85 C | 1,120 us | 9,240 s | 8.3 s |
-| period, typical | 97 us | 840 s | 8.7 s |
-| sine, typical | 1,120 us | 11,290 s | 10.1 s |
-The 580 kHz run costs twice as much per microsecond because it has four times the edges. On a fresh clone with an empty HOME, the whole of .ci/run took 58 min on 8 cores with the present output stage: the tests about 4 min (make layout included), `signoff run` about 17 min (its channel decks stop within 43 us on the kit's build), and the stand-in gain run beside it about 54 min. That leaves little room under an hour.
+| gain, typical, 150 kHz (first output stage) | 279 us | 2,745 s | 9.8 s |
+| gain, fast, 580 kHz, VDDH 4.8 V | 166 us | 6,773 s | 41 s |
+| idle, typical, 580 kHz | 139 us | 2,962 s | 21 s |
+| stress, typical and fast, VDDH 4.8 V | 165 us | 1,901 and 2,034 s | 11.5 to 12.3 s |
+| efficiency, slow, 85 C | 1,120 us | 11,052 s | 9.9 s |
+| period, typical (first output stage) | 97 us | 840 s | 8.7 s |
+| sine, typical (first output stage) | 1,120 us | 11,290 s | 10.1 s |
+
+The rows without a note are the present output stage, run with up to ten jobs on the 8 cores. The 580 kHz runs cost two to four times as much per microsecond, because they have four times the edges. On a fresh clone with an empty HOME, the whole of .ci/run took 58 min on 8 cores with the present output stage: the tests about 4 min (make layout included), `signoff run` about 17 min (its channel decks stop within 43 us on the kit's build), and the stand-in gain run beside it about 54 min. That leaves little room under an hour.

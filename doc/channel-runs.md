@@ -8,16 +8,23 @@ beside their conditions.
 | Bench | Corner | Conditions | Figure | Status | CPU (s) | Simulated (us) | Source |
 |---|---|---|---|---|---|---|---|
 | efficiency | slow | fsel 0, temp 85, vddh 3.6 (gear, limitlog 4 V) | efficiency_pct 83.7, pout_mw 320.4 | ran | 9244 | 1120.0 | 30f96ee cells with the channel decks of f9fedc6 |
+| efficiency | slow | fsel 0, temp 85, vddh 3.6 | efficiency_pct 83.86, pout_mw 320.7 | ran | 11052 | 1120.0 | 352d6a07b927 |
+| gain | fast | fsel 1, gsel 0, vddh 4.8 | error_db 0.0321 | ran | 6773 | 165.7 | afafcabbaa7e-dirty |
+| gain | slow | fsel 0, gsel 3, vddh 2.7 |  | failed: stop_neg out of interval: 10 periods of the slow carrier (16 % under nominal) ran past the input step, so the positive window took in the step and the negative one had no end; the bench now averages 8 periods; no figure | 2888 |  | afafcabbaa7e-dirty |
 | gain | typical | corner default | error_db -0.08642 | ran | 2890 | 279.3 | 30f96ee cells with the channel decks of f9fedc6 |
 | gain | typical | corner default | error_db -0.03679 | ran | 2745 | 279.3 | 3c1b27d8961c |
 | gain | typical | corner default (gear, limitlog 4 V) |  | failed: timestep too small at 81.2 us (1.25e-20 s), at a decision edge of comparator A; no figure | 709 |  | 30f96ee cells with the channel decks of f9fedc6 |
 | gain | typical | corner default (trap, limitlog 1 V) | error_db -0.05033 | ran | 2736 | 279.3 | 30f96ee cells with the channel decks of f9fedc6 |
 | gain | typical | corner default (trap, limitlog 4 V) | error_db -0.05685 | ran | 2393 | 279.3 | 30f96ee cells with the channel decks of f9fedc6 |
 | idle | typical | fsel 1 (gear, limitlog 4 V) | power_mw 6.119 | ran | 2662 | 139.3 | 30f96ee cells with the channel decks of f9fedc6 |
+| idle | typical | fsel 1 | power_mw 14.07 | ran | 2962 | 139.3 | 352d6a07b927 |
 | period | typical | corner default (gear, limitlog 4 V) | window_us 61.28 | ran | 842 | 96.7 | 30f96ee cells with the channel decks of f9fedc6 |
 | sine | typical | corner default (gear, limitlog 4 V) | error_db -0.02476 | ran | 11294 | 1120.0 | 30f96ee cells with the channel decks of f9fedc6 |
 | stress | fast | corner default (gear, limitlog 4 V) | max_v 5.269 (5.269 V Vds of xboard.xchip.xbridgea.xps_sw at 7.710 us, 467 devices) | ran | 1629 | 165.0 | 30f96ee cells with the channel decks of f9fedc6 |
+| stress | fast | corner default | max_v 4.566 (4.566 V Vgd of xboard.xchip.xbridgea.xmdp at 6.231 us, 589 devices) | ran | 2034 |  | 352d6a07b927 |
 | stress | slow | vddh 4.8 | max_v 5.289 (5.289 V Vds of xboard.xchip.xbridgea.xpsw at 44.757 us, 467 devices) | ran | 1585 | 165.0 | cells and decks of 75e714f |
+| stress | slow | vddh 4.8 |  | failed: no operating point: gmin and source stepping failed in power-down (the same deck converges with a 1e10 shunt instead of its 1e11); no figure | 48 |  | 352d6a07b927 |
 | stress | slow | vddh 4.8 (trap, limitlog 1 V) | max_v 9.406 (9.406 V Vgd of xboard.xchip.xcarrier.xq4 at 81.195 us, 467 devices) | ran | 1370 | 165.0 | b3950342c156 |
 | stress | typical | vddh 4.8 | max_v 5.063 (5.063 V Vds of xboard.xchip.xbridgeb.xpsw at 27.312 us, 467 devices) | ran | 1659 | 165.0 | cells and decks of 75e714f |
+| stress | typical | vddh 4.8 | max_v 4.146 (4.146 V Vgd of xboard.xchip.xbridgeb.xmdp at 6.430 us, 589 devices) | ran | 1901 |  | 352d6a07b927 |
 | stress | typical | vddh 4.8 (trap, limitlog 1 V) | max_v 6.579 (6.579 V Vgd of xboard.xchip.xcarrier.xq4 at 120.677 us, 467 devices) | ran | 1529 | 165.0 | b3950342c156 |

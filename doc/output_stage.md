@@ -41,7 +41,7 @@ A passive divider cannot make these functions, because its weights add to one an
 
 The requests lead the gates by the predriver and level-shifter delay (10 to 35 ns), so each cascode gate has moved before its stack starts to carry the coil current. The P-gate sense, which lets the N request through, trips only once Psw is down to about 12 mA (a copy of Psw at 1/2500), so the N turn-on no longer starts while Psw is still on its plateau. Replicas at 1/20 of the follower widths, biased at 2.5 uA from the half-bridge's own 10 uA bias input, set the follower gate references one gate-source drop above and below the reference, which puts about 50 uA through each follower pair. The reference nodes are decoupled with 30 pF to VDDA and to VFL, and the VCP networks return their rail legs to VFL, so that at enable they follow VFL down instead of being pulled down by the replica currents. This is not yet enough: the VCP side still comes out of power-down near VDDH and takes tens of microseconds to settle (third review, E4).
 
-The follower supplies are the reason for the extra drops. VCN swings from about 1.4 to 4.0 V and VCP from 0.8 to 3.4 V, so a pull-up drain on VDDH or a pull-down drain on VSSH would hold more than 3.3 V. The pull-up supplies come through a PMOS switch whose gate is VFL, so they open in power-down, and the pull-down return opens with bon.
+The follower supplies are the reason for the extra drops. VCN swings from about 1.4 to 4.0 V and VCP from 0.8 to 3.4 V, so a pull-up drain on VDDH or a pull-down drain on VSSH would hold more than 3.3 V. The pull-up supplies come through a PMOS switch whose gate is VFL, so they open in power-down. The pull-down return closes with run, once VFL and the VCP references have come down from VDDH, and opens about 1 us after run falls. While it is open, vlm is parked between a threshold below VDDA and a threshold above vcp_off, so the VCP pull-down never holds a return near ground against a gate near VDDH.
 
 ## Output slope and hold-off
 
@@ -53,15 +53,17 @@ A PMOS source follower (2 mm) holds X at or below about 2.6 to 3.0 V. Its gate i
 
 ## Power-down
 
-The follower supplies and the clamps open, and each cascode gate is held at the divider's off level (VDDH/2 + 0.5 V for VCN, VDDH/2 - 0.5 V for VCP) through 4 Meg of rppd. The divider carries no edge charge any more, so its bulk decoupling can go. VFL is pulled to VDDH. The P-sense return is gated by bon, and ps1 is parked at VDDH by an NMOS gated by VFL. The level shifter's pull-downs are enabled by run and stay enabled for about 1 us after it falls: enabled by bon, they would pull ls4 to ground at enable while VFL still sits at VDDH. While they are off, ls1 and ls2 are held at VDDA, so the NMOS cascodes keep ls3, ls4 and ps2 within a threshold of VDDA (finding F2).
+The follower supplies and the clamps open, and each cascode gate is held at the divider's off level (VDDH/2 + 0.5 V for VCN, VDDH/2 - 0.5 V for VCP) through 4 Meg of rppd. The divider carries no edge charge any more, so its bulk decoupling can go. VFL is pulled to VDDH. The P-sense return is gated by run with the same hold, and ps1 is parked at VDDH by an NMOS gated by VFL. The level shifter's pull-downs are enabled by run and stay enabled for about 1 us after it falls: enabled by bon, they would pull ls4 to ground at enable while VFL still sits at VDDH. While they are off, ls1 and ls2 are held at VDDA, so the NMOS cascodes keep ls3, ls4 and ps2 within a threshold of VDDA (finding F2).
 
 ## High side at low battery
 
 VFL keeps its floor near 0.8 V. The PMOS cascodes of the level shifter can pull a latch node only to about VFL + 0.9 V at ss and -40 C, the middle of the 1.8 V that the floor leaves at VDDH 2.7 V. So the cascodes are six times wider, the latch PMOS are stronger than its NMOS, which only finish the swing, and the first P-predriver stage trips above VFL + 0.9 V (finding F9). No battery comparator or VFL switch is added.
 
+At VDDH 4.8 V the other end of the level shifter is the problem. At the start of every command its NMOS cascodes hold VDDH - VDDA plus their own gate-source drop at the pull-down current, because the heavy latch nodes have not moved yet. So the cascodes sit in isolated p-wells on their sources, where they lose the body effect, at twice the width (48 um), and the pull-downs are cut to 2 um, which still flips the latch at 2.7 V, ss and -40 C.
+
 ## Where it stands
 
-On the half-bridge bench with real neighbours at VDDH 4.8 V (halfbridge_stress, stand-in, schematic) the largest device voltage while switching 0.36 A is 3.41 V at typical, 3.58 V at slow and 3.27 V at fast, set by the level-shifter cascodes and, at slow, by Psw on the first edges. At enable it is 3.6 to 4.15 V, set by the VCP pull-down while the VCP chain settles. The power-down run of the channel (fast, 4.8 V) stays at 3.13 V. The stage switches at VDDH 2.7 V at the slow corner with 0.2 A in the coil. The open faults of its review (E2, E4 to E7, E10) stand in the pending list.
+On the half-bridge bench with real neighbours at VDDH 4.8 V (halfbridge_stress, stand-in, schematic) the largest device voltage through enable, switching 0.36 A and disable is 3.22 V at typical and 3.25 V at fast. At slow it is 3.58 V, on Psw at the first P turn-off after run, where VCP falls to 0.86 V and the Y clamp is weak because vcp_on is only 2.52 V, and Pcasc takes 3.47 V at enable. The stage switches at VDDH 2.7 V at the slow corner with 0.2 A in the coil. The open faults of its review stand in the pending list.
 
 ## Benches
 

@@ -21,3 +21,11 @@ The real drivers, on one half-bridge with ideal VFL, cascode-level and bias inpu
 The stack_drive bench keeps the ideal-function runs (3.36 V slow, 3.17 V fast, 3.23 V typical on its committed 10 um fingers, switching phase). The one-half-bridge runs were working runs in build/work and are not kept; their figures above were read from them.
 
 With real neighbours (halfbridge_stress, stand-in, the committed cell) the stack and its drivers stay near 3.3 V while switching. What is left: the level-shifter NMOS cascodes at 3.4 to 3.57 V on every P command, Psw at 3.58 V on the first edges after run at the slow corner, and the VCP pull-down at 3.6 to 4.15 V at enable, when the VCP chain comes out of power-down near VDDH (third review, E2 and E4).
+
+## Mending attempt 3 at the level shifter and the mode changes
+
+The level-shifter cascode held VDDH - VDDA plus its own gate-source drop at the start of every command, before ls3 and ls4 moved. Its gate cannot go higher: vcn_off sits at 3.04 to 3.17 V, and with the cascodes on it their gate-drain and gate-bulk voltages came out at 3.2 to 3.3 V. A starved inverter that slowed the pull-downs coupled its input edge into the slow node (3.5 V on xls_n1) and delayed the P edge against its kick, which raised Pcasc's gate-drain to 3.5 V at slow. What worked was to take the body effect away (isolated p-wells on the cascode sources), double their width and cut the pull-downs to a third.
+
+At enable the first fix tried cut the follower supplies until run. The supply capacitors then started nearly empty, so the supply switch took 3.3 to 3.6 V as it closed, and the return closed first, so the followers drained the supplies and VCN and VCP fell to 0.5 to 1 V on the first edge (Ncasc and Psw 3.6 to 3.8 V at slow). A 200 k sink on vlm switched by bon held 3.24 to 3.48 V after disable, when vlm drifts up with the outputs. The committed fix leaves the supplies alone, closes the follower return with run instead of bon and parks vlm between VDDA and vcp_off while the return is open.
+
+After these changes the half-bridge bench with real neighbours (halfbridge_stress, stand-in, the version before the vlm park) gave 3.19 V at typical and 3.27 V at fast while switching and at most 3.24 V at enable. At slow two first-edge effects remain from before: Psw at 3.58 V on the first P turn-off with current out of the output (VCP falls to 0.86 V and Y to 1.6 V, and the Y clamp is weak because vcp_on is only 2.52 V at slow), and Ncasc at 3.42 V at run, where the latch has come up with P on and the first command is a hard edge with no coil current.
