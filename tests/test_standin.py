@@ -102,11 +102,8 @@ def test_missing_limited_build_fails(kit, tmp_path):
 
 # The limited build against the kit's build on block benches where both run: a DC sweep, operating points,
 # one with AC, and a short transient. Both runs are composed alike and differ only in the PSP build.
-# Since vf takes its levels from the real bias, divider and rail, the kit's build finds no operating point
-# for it in power-down (the limited build does), so that case is a listed miss.
-VF_MISS = "the kit's PSP build finds no operating point for vf with the real bias, divider and rail in power-down"
 EQUAL = [
-    pytest.param("vf", {}, {"vhigh": 1e-4, "vlow": 1e-4}, marks=pytest.mark.xfail(reason=VF_MISS, strict=True)),
+    ("vf", {}, {"vhigh": 1e-4, "vlow": 1e-4}),
     ("mismatch_network", {}, {"gain3": 1e-4, "gain0": 1e-4}),
     ("ota_ac", {}, {"ivdda_ua": 1e-4, "a0_db": 1e-4, "ugb_mhz": 1e-4, "ph_ugb": 1e-4, "cmrr_db": 1e-3,
                     "out_high_v": 1e-4, "out_low_v": 1e-4}),
