@@ -2,7 +2,7 @@
 
 * The kit's MOS models are compiled Verilog-A and get no gmin from ngspice, so nodes held only by
 * off devices make the operating point singular. A shunt on every node stands in for that gmin.
-.option rshunt=1e11
+.option rshunt=1e10
 
 vana vana 0 {vdd}
 vfsel fsel_src 0 {fsel*vdd}

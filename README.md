@@ -19,10 +19,10 @@ The channel's figures are from the schematic. The half-bridge is drawn whole (do
 | sine_typical, 1 kHz gain error at half full scale | within 0.5 dB | -0.025 dB with the first output stage (stand-in, plot in doc/sine_typical.png), not rerun with the present one; signoff: the kit build stops at 8.6 us | sine, typical (stand-in) |
 | gain, DC gain error at +-50 % full scale | within 0.5 dB | -0.034 dB at typical, 150 kHz, VDDH 3.6 V, gain 3 (stand-in, CI) and +0.032 dB at fast, 580 kHz, VDDH 4.8 V, gain 1 (stand-in); at slow, 2.7 V the run gave no figure because its window ran past the input step with the slower carrier (the bench now averages 8 periods); the other 21 runs are not made yet; signoff: the kit build stops every run, at 8.65 us at typical | gain (stand-in; typical in CI) |
 | stress, largest device voltage at VDDH 4.8 V | 3.3 V | half-bridge bench with real neighbours, present cells: 3.22 V typical, 3.25 V fast, 3.58 V slow (Psw on the first P turn-off, and Pcasc 3.47 V at enable); the channel deck with the cells before the level-shifter and enable fixes: 4.15 V typical, 4.57 V fast at enable, its operating point fails at slow | halfbridge_stress, every corner (stand-in); stress, typical and fast (stand-in) |
-| bridge_stress, drawn half-bridge alone | 3.3 V | before the level-shifter and enable fixes, extracted, kit's build: 4.21 V typical, 5.09 V slow, 4.47 V fast, all at enable; the present layout's figures are printed by CI | bridge_stress (signoff/halfbridge.toml) |
+| bridge_stress, drawn half-bridge alone | 3.3 V | extracted, kit's build: 3.45 V typical, 3.71 V slow, 4.33 V fast (Pcasc gate-drain; at fast at enable), missed | bridge_stress, every corner (signoff/halfbridge.toml, CI) |
 | efficiency at 300 mW, slow, 85 C | at least 75 % | 83.9 % at 321 mW with the present output stage, schematic half-bridge (stand-in; the row asks for the extracted one) | efficiency, slow, 85 C, VDDH 3.6 V (stand-in) |
 | idle power, 580 kHz | at most 10 mW | 14.07 mW with the present output stage (stand-in; 6.12 mW with the first), missed: one half-bridge draws about 5.2 mW at idle (doc/notes/halfbridge-idle-power.md); signoff: the kit build stops at 4.2 us | idle, typical, fsel 1 (stand-in) |
-| powerdown_current, fast, 85 C | at most 5 uA | 3.30 uA (VDDA draws 9.4 uA) | powerdown, fast (signoff sim) |
+| powerdown_current, fast, 85 C | at most 5 uA | 2.69 uA (VDDA draws 10.5 uA), with the present cells and the channel decks' 1e10 shunts | powerdown, fast (signoff sim) |
 | ota_phase_margin | at least 60 deg | 88.7 deg, worst of 12 runs (3 corners, fsel 0 and 1, gsel 0 and 3) | ota_loop, all corners |
 | gmc_phase_margin | at least 60 deg | 72.0 deg, worst of 6 runs (fast, fsel 1) | gmc_loop, all corners |
 | carrier_startup | at most 50 us | 15.0 us, worst of 6 runs (slow, fsel 0) | carrier, all corners |
@@ -67,7 +67,7 @@ The half-bridges now hold their cascode gates actively, so the divider's decoupl
 
 ## Where the channel stands
 
-On the stand-in, with the first output stage, the channel ran through enable and switched with the loop closed: 1 kHz gain within 0.03 dB of 3, DC gain at the highest gain code within 0.04 dB and 6.1 mW idle at 580 kHz. That stage put 5.0 to 5.3 V on Psw at VDDH 4.8 V. The output stage has since been rebuilt (doc/output_stage.md): each cascode gate is driven by a class-AB follower pair whose gates ride the output and the switch requests, slope capacitors set the edges, hold-offs keep the off switch off, and clamps bound the mid nodes. With it the channel gives 83.9 % at 321 mW (slow, 85 C) and DC gain within 0.04 dB at typical and fast, but 14.1 mW at idle, over the 10 mW limit. On the half-bridge bench with real neighbours the largest device voltage is 3.22 V at typical and 3.25 V at fast through enable, switching and disable, and 3.58 V at slow, where Psw takes the first P turn-off after run. The half-bridge is drawn whole and matches its schematic. The open items stand in signoff/pending.
+On the stand-in, with the first output stage, the channel ran through enable and switched with the loop closed: 1 kHz gain within 0.03 dB of 3, DC gain at the highest gain code within 0.04 dB and 6.1 mW idle at 580 kHz. That stage put 5.0 to 5.3 V on Psw at VDDH 4.8 V. The output stage has since been rebuilt (doc/output_stage.md): each cascode gate is driven by a class-AB follower pair whose gates ride the output and the switch requests, slope capacitors set the edges, hold-offs keep the off switch off, and clamps bound the mid nodes. With it the channel gives 83.9 % at 321 mW (slow, 85 C) and DC gain within 0.04 dB at typical and fast, but 14.1 mW at idle, over the 10 mW limit. On the half-bridge bench with real neighbours the largest device voltage is 3.22 V at typical and 3.25 V at fast through enable, switching and disable, and 3.58 V at slow, where Psw takes the first P turn-off after run. The half-bridge is drawn whole and matches its schematic. Extracted and simulated alone on the kit's build it reaches 3.45 V at typical, 3.71 V at slow and 4.33 V at fast, all on Pcasc (bridge_stress), so the drawn stage is not yet within its limit. The open items stand in signoff/pending.
 
 ## Setting up and running
 
@@ -130,4 +130,4 @@ Channel decks on the stand-in, CPU time of one run (each run on one core, so wal
 | period, typical (first output stage) | 97 us | 840 s | 8.7 s |
 | sine, typical (first output stage) | 1,120 us | 11,290 s | 10.1 s |
 
-The rows without a note are the present output stage, run with up to ten jobs on the 8 cores. The 580 kHz runs cost two to four times as much per microsecond, because they have four times the edges. On a fresh clone with an empty HOME, the whole of .ci/run took 58 min on 8 cores with the present output stage: the tests about 4 min (make layout included), `signoff run` about 17 min (its channel decks stop within 43 us on the kit's build), and the stand-in gain run beside it about 54 min. That leaves little room under an hour.
+The rows without a note are the present output stage, run with up to ten jobs on the 8 cores. The 580 kHz runs cost two to four times as much per microsecond, because they have four times the edges. On a fresh clone with an empty HOME, .ci/run took 35 min on 8 cores at f6f0a4e and ended red, because the stand-in gain run found no operating point at its first point (the shared shunt has since become 1e10, with which that operating point converges; no full CI run has been made since). Its parts: the tests 9 min 45 s (make layout with both extractions included), `signoff run` on signoff/awabridge.toml 14 min beside them (its channel decks stop within 25 us on the kit's build), and `signoff run` on signoff/halfbridge.toml about 25 min after them (DRC, LVS and PEX side by side, bridge_stress at three corners 18 min, the layout fault 7 min). The stand-in gain run, which took about 54 min before, would end last, near the hour.
