@@ -110,7 +110,7 @@ Block benches, wall time on one core while designing:
 | stack_drive, both current directions, 300 ns | under 1 min |
 | make layout (Magic, then signoff extract of the stack and of the whole half-bridge, and the merge) | about 15 min |
 | make layout-drc (the kit's KLayout deck on one thread) | about 9 min |
-| signoff run on signoff/halfbridge.toml, 3 jobs (DRC, LVS and PEX about 13 min side by side, bridge_stress at three corners on the kit's build 24 min, the layout fault 14 min) | about 50 min |
+| signoff run on signoff/halfbridge.toml, 4 jobs in CI (DRC, LVS and PEX 6 to 9 min side by side, bridge_stress at three corners on the kit's build 18 min, the layout fault 7 min) | about 25 min |
 | stack, 34 us through enable with the real neighbours (stand-in) | about 5 min |
 | bridge_stress, one half-bridge, 96 us (stand-in, schematic) | about 7 min |
 | vf | under 1 min |
