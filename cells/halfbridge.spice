@@ -1,4 +1,4 @@
-* Cascoded half-bridge with level shifter, break-before-make predrivers and cascode gate restore
+* Cascoded half-bridge with level shifter, break-before-make predrivers and driven cascode gates
 .subckt halfbridge in run bon out ib vfl vcn_on vcp_on vcn_off vcp_off vdda vssa vddh vssh
 
 * The substrate is VSSH, tapped by the output stage's guard rings, so every NMOS outside an

@@ -29,3 +29,5 @@ Before run rises, an accepted point costs about 10 Newton iterations and 30 % of
 PSP 103 built from the kit's Verilog-A source with limitlog on every terminal voltage (make psp) takes the channel through enable and switching where the kit's build stops, but the bound matters. With a 4 V bound and gear integration the gain run at typical still stopped at 81.2 us, where comparator A decided inside one 10 ns step and every retry down to 1.25e-20 s failed. The same deck to 84 us ran through with trapezoidal integration, with a 5 ns step, and with a 1 V bound, and the whole gain run (279 us) ran through with a 1 V bound and either method, and with a 4 V bound and trapezoidal integration. The gain errors agree within 0.04 dB (-0.050, -0.057 and -0.086 dB).
 
 Trapezoidal integration is not safe here, though. In the stress runs at typical and slow it pumped the floating mid nodes of series stacks beyond both rails (the carrier latch's q1 and q2 to 6.5 V, the half-bridge's a_mid to -3.8 V), so the stress figure came out at 6.6 and 9.4 V on devices of the VDDA domain. The same nodes stay within the rails under gear integration. Trapezoidal integration does not damp the error on a node held only by capacitance, and the junction diodes rectify it. We therefore keep gear integration and the 1 V bound, at 2,890 s of CPU for the 279 us gain run. Every run is in the channel run table.
+
+**The gain window at the slow corner.** The gain deck averaged ten carrier periods from a fixed start and stepped its input after 11.5 nominal periods. At the slow corner the carrier runs 16 % slow, so the positive window took in the input step and the negative window had no end, and the run gave no figure (stand-in, gain, slow, 2.7 V). The deck now averages eight periods, which fit, and refuses to print a figure when the positive window ends after the step.
