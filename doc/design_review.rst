@@ -202,6 +202,12 @@ reading showed. A row whose fix is not built yet names the pending row that hold
      - The high side is sized for 1.8 V at -40 C: wider level-shifter cascodes, a latch whose PMOS beat its
        NMOS, and a first P-predriver stage that trips above VFL + 0.9 V.
      - halfbridge bench at 2.7 V, slow (stand-in); gain row at the slow corner (pending)
+   * - F10
+     - EN low at battery ramp to 4.8 V, fast, 85 C: undriven Psw gates reach VDDH only by leakage; battery
+       current exceeds 5 uA for milliseconds.
+     - low
+     - README marks the powerdown figure as settled.
+     - no bench ramps the battery
 
 Review of the clamped output stage plan
 ---------------------------------------

@@ -22,7 +22,7 @@ The channel's figures are from the schematic. The half-bridge is drawn whole (do
 | bridge_stress, drawn half-bridge alone | 3.3 V | extracted, kit's build: 3.45 V typical, 3.71 V slow, 4.33 V fast (Pcasc gate-drain; at fast at enable), missed | bridge_stress, every corner (signoff/halfbridge.toml, CI) |
 | efficiency at 300 mW, slow, 85 C | at least 75 % | 83.9 % at 321 mW with the present output stage, schematic half-bridge (stand-in; the row asks for the extracted one) | efficiency, slow, 85 C, VDDH 3.6 V (stand-in) |
 | idle power, 580 kHz | at most 10 mW | 14.07 mW with the present output stage (stand-in; 6.12 mW with the first), missed: one half-bridge draws about 5.2 mW at idle (doc/notes/halfbridge-idle-power.md); signoff: the kit build stops at 4.2 us | idle, typical, fsel 1 (stand-in) |
-| powerdown_current, fast, 85 C | at most 5 uA | 2.69 uA (VDDA draws 10.5 uA), with the present cells and the channel decks' 1e10 shunts | powerdown, fast (signoff sim) |
+| powerdown_current, fast, 85 C | at most 5 uA | 2.69 uA (VDDA draws 10.5 uA), with the present cells and the channel decks' 1e10 shunts. This is the settled current: the bench starts from the DC operating point. Right after the battery is applied with EN low nothing drives the Psw gates, which reach VDDH only by leakage, so at fast, 85 C the battery current is above the specification's 5 uA for the first milliseconds (no bench ramps the battery) | powerdown, fast (signoff sim) |
 | ota_phase_margin | at least 60 deg | 88.7 deg, worst of 12 runs (3 corners, fsel 0 and 1, gsel 0 and 3) | ota_loop, all corners |
 | gmc_phase_margin | at least 60 deg | 72.0 deg, worst of 6 runs (fast, fsel 1) | gmc_loop, all corners |
 | carrier_startup | at most 50 us | 15.0 us, worst of 6 runs (slow, fsel 0) | carrier, all corners |
@@ -37,7 +37,7 @@ Block figures measured on the way (schematic):
 | Stack resistance at 0.37 A, VDDH 2.7 V, slow, 85 C, levels from the real bias, divider and rail | N stack 0.40 ohm, P stack 0.65 ohm | stack, slow, temp 85 (stand-in) |
 | Junction drop of the stacks at 0.37 A in power-down, slow, -40 C, real neighbours | 0.93 V below VSSH, 0.86 V above VDDH | vf, slow (stand-in) |
 | Half-bridge at VDDH 2.7 V, slow, -40 C | switches with 0.20 A each way in the coil; output rise 15.9 ns and fall 12.8 ns with the rail's 300 pF (9.9 and 12.3 ns with 2 nF), Psw gate down to 0.51 V | halfbridge, slow, vddh 2.7 (stand-in, rail change alone) |
-| Power-down at VDDH 4.8 V, fast, 85 C | largest device voltage 3.13 V, VDDH 3.26 uA | powerdown_stress, fast (stand-in) |
+| Power-down at VDDH 4.8 V, fast, 85 C | largest device voltage 3.13 V, VDDH 3.26 uA settled | powerdown_stress, fast (stand-in) |
 | Output stack, target gate functions | 3.36 V slow, 3.17 V fast, 3.23 V typical, 0.37 A each way | stack_drive (stand-in) |
 | OTA open-loop gain, CMRR at 217 Hz | 87 dB, 110 dB | ota_ac, typical |
 | Carrier frequency, fsel 0 and 1 | 152.5 and 567 kHz (typical), 126.6 and 472.8 kHz (slow), 185.9 and 688.6 kHz (fast) | carrier, all corners |
