@@ -130,4 +130,4 @@ Channel decks on the stand-in, CPU time of one run (each run on one core, so wal
 | period, typical (first output stage) | 97 us | 840 s | 8.7 s |
 | sine, typical (first output stage) | 1,120 us | 11,290 s | 10.1 s |
 
-The rows without a note are the present output stage, run with up to ten jobs on the 8 cores. The 580 kHz runs cost two to four times as much per microsecond, because they have four times the edges. On a fresh clone with an empty HOME, .ci/run took 35 min on 8 cores at f6f0a4e and ended red, because the stand-in gain run found no operating point at its first point (the shared shunt has since become 1e10, with which that operating point converges; no full CI run has been made since). Its parts: the tests 9 min 45 s (make layout with both extractions included), `signoff run` on signoff/awabridge.toml 14 min beside them (its channel decks stop within 25 us on the kit's build), and `signoff run` on signoff/halfbridge.toml about 25 min after them (DRC, LVS and PEX side by side, bridge_stress at three corners 18 min, the layout fault 7 min). The stand-in gain run, which took about 54 min before, would end last, near the hour.
+The rows without a note are the present output stage, run with up to ten jobs on the 8 cores. The 580 kHz runs cost two to four times as much per microsecond, because they have four times the edges. The CI run of b07a839 when it landed passed in 47 min (2,836 s). The parts, from .ci/run on a fresh clone of f6f0a4e with an empty HOME on 8 cores, which ended red because the stand-in gain run found no operating point with the 1e11 shunt of then: the tests 9 min 45 s (make layout with both extractions included), `signoff run` on signoff/awabridge.toml 14 min beside them (its channel decks stop within 25 us on the kit's build), and `signoff run` on signoff/halfbridge.toml about 25 min after them (DRC, LVS and PEX side by side, bridge_stress at three corners 18 min, the layout fault 7 min). The stand-in gain run, which took about 54 min before, would end last, near the hour.
