@@ -17,7 +17,7 @@ The channel's figures are from the schematic. The half-bridge is drawn whole (do
 | Row | Limit | Result | Run |
 |---|---|---|---|
 | sine_typical, 1 kHz gain error at half full scale | within 0.5 dB | -0.025 dB with the first output stage (stand-in, plot in doc/sine_typical.png), not rerun with the present one; signoff: the kit build stops at 8.6 us | sine, typical (stand-in) |
-| gain, DC gain error at +-50 % full scale | within 0.5 dB | -0.034 dB at typical, 150 kHz, VDDH 3.6 V, gain 3 (stand-in, CI) and +0.032 dB at fast, 580 kHz, VDDH 4.8 V, gain 1 (stand-in); at slow, 2.7 V the run gave no figure because its window ran past the input step with the slower carrier (the bench now averages 8 periods); the other 21 runs are not made yet; signoff: the kit build stops every run, at 8.65 us at typical | gain (stand-in; typical in CI) |
+| gain, DC gain error at +-50 % full scale | within 0.5 dB | -0.027 dB at typical, 150 kHz, VDDH 3.6 V, gain 3 (stand-in, CI of 4216915) and +0.032 dB at fast, 580 kHz, VDDH 4.8 V, gain 1 (stand-in); at slow, 2.7 V the run gave no figure because its window ran past the input step with the slower carrier (the bench now averages 8 periods); the other 21 runs are not made yet; signoff: the kit build stops every run, at 8.65 us at typical | gain (stand-in; typical in CI) |
 | stress, largest device voltage at VDDH 4.8 V | 3.3 V | half-bridge bench with real neighbours, present cells: 3.22 V typical, 3.25 V fast, 3.58 V slow (Psw on the first P turn-off, and Pcasc 3.47 V at enable); the channel deck with the cells before the level-shifter and enable fixes: 4.15 V typical, 4.57 V fast at enable, its operating point fails at slow | halfbridge_stress, every corner (stand-in); stress, typical and fast (stand-in) |
 | bridge_stress, drawn half-bridge alone | 3.3 V | extracted, kit's build: 3.45 V typical, 3.71 V slow, 4.33 V fast (Pcasc gate-drain; at fast at enable), missed | bridge_stress, every corner (signoff/halfbridge.toml, CI) |
 | efficiency at 300 mW, slow, 85 C | at least 75 % | 83.9 % at 321 mW with the present output stage, schematic half-bridge (stand-in; the row asks for the extracted one) | efficiency, slow, 85 C, VDDH 3.6 V (stand-in) |
@@ -130,4 +130,4 @@ Channel decks on the stand-in, CPU time of one run (each run on one core, so wal
 | period, typical (first output stage) | 97 us | 840 s | 8.7 s |
 | sine, typical (first output stage) | 1,120 us | 11,290 s | 10.1 s |
 
-The rows without a note are the present output stage, run with up to ten jobs on the 8 cores. The 580 kHz runs cost two to four times as much per microsecond, because they have four times the edges. The CI run of b07a839 when it landed passed in 47 min (2,836 s). The parts, from .ci/run on a fresh clone of f6f0a4e with an empty HOME on 8 cores, which ended red because the stand-in gain run found no operating point with the 1e11 shunt of then: the tests 9 min 45 s (make layout with both extractions included), `signoff run` on signoff/awabridge.toml 14 min beside them (its channel decks stop within 25 us on the kit's build), and `signoff run` on signoff/halfbridge.toml about 25 min after them (DRC, LVS and PEX side by side, bridge_stress at three corners 18 min, the layout fault 7 min). The stand-in gain run, which took about 54 min before, would end last, near the hour.
+The rows without a note are the present output stage, run with up to ten jobs on the 8 cores. The 580 kHz runs cost two to four times as much per microsecond, because they have four times the edges. .ci/run on a fresh clone of 4216915 with an empty HOME on 8 cores passed in 25 min 49 s. Its parts: the tests 5 min 38 s of pytest, ending about 6 min in; `signoff run` on signoff/awabridge.toml beside them, ending about 7.5 min in (its channel decks stop within 39 us on the kit's build); `signoff run` on signoff/halfbridge.toml after the tests, ending about 18 min in (DRC 202 s, LVS 270 s and PEX 180 s side by side, bridge_stress at three corners 492 s, the layout fault 230 s); and the stand-in gain run, 1,527 s of CPU, which ends last.
