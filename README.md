@@ -16,13 +16,13 @@ The channel's figures are from the schematic. The half-bridge is drawn whole (do
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| sine_typical, 1 kHz gain error at half full scale | within 0.5 dB | -0.025 dB with the first output stage (stand-in, plot in doc/sine_typical.png), not rerun with the present one; signoff: the kit build stops at 8.6 us | sine, typical (stand-in) |
-| gain, DC gain error at +-50 % full scale | within 0.5 dB | -0.027 dB at typical, 150 kHz, VDDH 3.6 V, gain 3 (stand-in, CI of 4216915) and +0.032 dB at fast, 580 kHz, VDDH 4.8 V, gain 1 (stand-in); at slow, 2.7 V the run gave no figure because its window ran past the input step with the slower carrier (the bench now averages 8 periods); the other 21 runs are not made yet; signoff: the kit build stops every run, at 8.65 us at typical | gain (stand-in; typical in CI) |
+| sine_typical, 1 kHz gain error at half full scale | within 0.5 dB | -0.025 dB with the first output stage (stand-in, plot in doc/sine_typical.png), not rerun with the present one; signoff: the kit build stops at 1.04 us (CI of 4216915) | sine, typical (stand-in) |
+| gain, DC gain error at +-50 % full scale | within 0.5 dB | -0.027 dB at typical, 150 kHz, VDDH 3.6 V, gain 3 (stand-in, CI of 4216915) and +0.032 dB at fast, 580 kHz, VDDH 4.8 V, gain 1 (stand-in); at slow, 2.7 V the run gave no figure because its window ran past the input step with the slower carrier (the bench now averages 8 periods); the other 21 runs are not made yet; signoff: the kit build stops every run, at 1.04 us at typical, VDDH 2.7 V (CI of 4216915) | gain (stand-in; typical in CI) |
 | stress, largest device voltage at VDDH 4.8 V | 3.3 V | half-bridge bench with real neighbours, present cells: 3.22 V typical, 3.25 V fast, 3.58 V slow (Psw on the first P turn-off, and Pcasc 3.47 V at enable); the channel deck with the cells before the level-shifter and enable fixes: 4.15 V typical, 4.57 V fast at enable, its operating point fails at slow | halfbridge_stress, every corner (stand-in); stress, typical and fast (stand-in) |
-| bridge_stress, drawn half-bridge alone | 3.3 V | extracted, kit's build: 3.45 V typical, 3.71 V slow, 4.33 V fast (Pcasc gate-drain; at fast at enable), missed | bridge_stress, every corner (signoff/halfbridge.toml, CI) |
+| bridge_stress, drawn half-bridge alone | 3.3 V | extracted, kit's build: 3.45 V typical, 3.71 V slow, 4.33 V fast (Pcasc gate-drain; at fast at enable), missed | bridge_stress, every corner (signoff/halfbridge.toml, CI of 4216915) |
 | efficiency at 300 mW, slow, 85 C | at least 75 % | 83.9 % at 321 mW with the present output stage, schematic half-bridge (stand-in; the row asks for the extracted one) | efficiency, slow, 85 C, VDDH 3.6 V (stand-in) |
-| idle power, 580 kHz | at most 10 mW | 14.07 mW with the present output stage (stand-in; 6.12 mW with the first), missed: one half-bridge draws about 5.2 mW at idle (doc/notes/halfbridge-idle-power.md); signoff: the kit build stops at 4.2 us | idle, typical, fsel 1 (stand-in) |
-| powerdown_current, fast, 85 C | at most 5 uA | 2.69 uA (VDDA draws 10.5 uA), with the present cells and the channel decks' 1e10 shunts. This is the settled current: the bench starts from the DC operating point. Right after the battery is applied with EN low nothing drives the Psw gates, which reach VDDH only by leakage, so at fast, 85 C the battery current is above the specification's 5 uA for the first milliseconds (no bench ramps the battery) | powerdown, fast (signoff sim) |
+| idle power, 580 kHz | at most 10 mW | 14.07 mW with the present output stage (stand-in; 6.12 mW with the first), missed: one half-bridge draws about 5.2 mW at idle (doc/notes/halfbridge-idle-power.md); signoff: the kit build stops at 1.04 us (CI of 4216915) | idle, typical, fsel 1 (stand-in) |
+| powerdown_current, fast, 85 C | at most 5 uA | 2.69 uA (VDDA draws 10.5 uA), with the present cells and the channel decks' 1e10 shunts. This is the settled current: the bench starts from the DC operating point. Right after the battery is applied with EN low nothing drives the Psw gates, which reach VDDH only by leakage, so at fast, 85 C the battery current is above the specification's 5 uA for the first milliseconds (no bench ramps the battery) | powerdown, fast (signoff sim, CI of 4216915) |
 | ota_phase_margin | at least 60 deg | 88.7 deg, worst of 12 runs (3 corners, fsel 0 and 1, gsel 0 and 3) | ota_loop, all corners |
 | gmc_phase_margin | at least 60 deg | 72.0 deg, worst of 6 runs (fast, fsel 1) | gmc_loop, all corners |
 | carrier_startup | at most 50 us | 15.0 us, worst of 6 runs (slow, fsel 0) | carrier, all corners |
